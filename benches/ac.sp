@@ -1,0 +1,35 @@
+* Kadlim small-signal gain testbench
+.include ../spice/kadlim_top.spice
+
+* SUPPLY AND REFERENCE
+vdd vdd 0 {vdd}
+biref vdd iref i = 2u*(temper+273.15)/300.15
+xdut vdd 0 inp inn outp outn rssi vcm iref kadlim_top
+
+* SOURCE
+vsp sp vcm dc 0 ac 0.5
+vsn sn vcm dc 0 ac 0.5 180
+rsp sp inp 10k
+rsn sn inn 10k
+
+* LOAD
+vload vload 0 {vdd}
+xloadp outp 0 0 vload vload demodp sky130_fd_sc_hd__inv_1
+xloadn outn 0 0 vload vload demodn sky130_fd_sc_hd__inv_1
+
+.control
+set num_threads=1
+save v(inp) v(inn) v(outp) v(outn)
+ac dec 40 1k 100meg
+let gain = vdb(outp,outn) - vdb(inp,inn)
+meas ac gain_db max gain
+let edge = gain_db - 3
+meas ac f_low when gain=edge rise=1
+meas ac f_high when gain=edge fall=last
+meas ac gain_if_db find gain at=4.092meg
+let f_low_khz = f_low/1k
+let f_high_mhz = f_high/1meg
+echo "f_low_khz = $&f_low_khz"
+echo "f_high_mhz = $&f_high_mhz"
+.endc
+.end

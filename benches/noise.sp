@@ -1,0 +1,31 @@
+* Kadlim input noise testbench
+.option sparse
+.include ../spice/kadlim_top.spice
+
+* SUPPLY AND REFERENCE
+vdd vdd 0 {vdd}
+biref vdd iref i = 2u*(temper+273.15)/300.15
+xdut vdd 0 inp inn outp outn rssi vcm iref kadlim_top
+
+* SOURCE
+* the whole differential drive on one side, so inoise is the differential input density
+vsp sp vcm dc 0 ac 1
+rsp sp inp 10k
+rsn vcm inn 10k
+
+* LOAD
+vload vload 0 {vdd}
+xloadp outp 0 0 vload vload demodp sky130_fd_sc_hd__inv_1
+xloadn outn 0 0 vload vload demodn sky130_fd_sc_hd__inv_1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+noise v(outp,outn) vsp dec 20 1meg 10meg
+setplot noise1
+let inoise = inoise_spectrum
+wrdata noise.dat inoise
+.endc
+.end

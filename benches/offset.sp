@@ -1,0 +1,29 @@
+* Kadlim output offset testbench
+.include ../spice/kadlim_top.spice
+
+* SUPPLY AND REFERENCE
+vdd vdd 0 {vdd}
+biref vdd iref i = 2u*(temper+273.15)/300.15
+xdut vdd 0 inp inn outp outn rssi vcm iref kadlim_top
+
+* SOURCE
+* zero input, both sides referred to vcm through 10 kOhm
+rsp vcm inp 10k
+rsn vcm inn 10k
+
+* LOAD
+vload vload 0 {vdd}
+xloadp outp 0 0 vload vload demodp sky130_fd_sc_hd__inv_1
+xloadn outn 0 0 vload vload demodn sky130_fd_sc_hd__inv_1
+
+.control
+set num_threads=1
+save v(outp) v(outn)
+op
+tran 10n 2u
+let vdiff = v(outp) - v(outn)
+meas tran vout avg vdiff from=1.5u to=2u
+let vout_mv = vout*1e3
+echo "vout_mv = $&vout_mv"
+.endc
+.end

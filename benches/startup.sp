@@ -1,0 +1,35 @@
+* Kadlim start-up testbench
+.include ../spice/kadlim_top.spice
+
+* SUPPLY AND REFERENCE
+* 10 us supply ramp; the reference current follows the supply as a bandgap core would
+vdd vdd 0 pwl(0 0 10u {vdd})
+biref vdd iref i = 2u*(temper+273.15)/300.15*min(1, max(0, v(vdd)/{vdd}))
+xdut vdd 0 inp inn outp outn rssi vcm iref kadlim_top
+
+* SOURCE
+* 2 mV DC differential, no tone
+vsp sp vcm dc 1m
+vsn sn vcm dc -1m
+rsp sp inp 10k
+rsn sn inn 10k
+
+* LOAD
+vload vload 0 {vdd}
+xloadp outp 0 0 vload vload demodp sky130_fd_sc_hd__inv_1
+xloadn outn 0 0 vload vload demodn sky130_fd_sc_hd__inv_1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+save v(outp) v(outn) v(vcm) i(vdd)
+tran 50n 400u 0 50n
+let vdiff = v(outp) - v(outn)
+let vocm = (v(outp) + v(outn))/2
+let vcm = v(vcm)
+let idd = -i(vdd)
+wrdata startup.dat vdiff vocm vcm idd
+.endc
+.end

@@ -1,0 +1,2 @@
+class MeasureError(Exception):
+    """Raised when a result cannot give a trustworthy figure."""

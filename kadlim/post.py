@@ -1,0 +1,184 @@
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+from kadlim import MeasureError
+from kadlim.log import check_operating_point
+from kadlim.loop import phase_margin
+from kadlim.noise import SOURCE_DENSITY, density_at, remove_source
+from kadlim.rssi import fit_line
+from kadlim.settle import Condition, settle_time
+from kadlim.table import read_table
+from kadlim.wave import balance_residual, drift_rate, duty_cycle, peak_to_peak, period_average
+
+RSSI_LEVELS_DBV = [-70.0 + 10.0 * step for step in range(7)]    # 0.316 mV to 316 mV peak
+
+
+class Unsettled(Exception):
+    pass
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise MeasureError(f"run folder {folder.name} does not exist")
+    return folder
+
+
+# MEASUREMENTS
+
+def limit(options):
+    if options.passes is None:
+        table = read_table(run_folder() / "limit.dat", required=("time", "vdiff"))
+        time, vdiff = table["time"], table["vdiff"]
+        return [("vpp_mv", 1e3 * peak_to_peak(time, vdiff, options.start, options.stop)),
+                ("duty_pct", duty_cycle(time, vdiff, options.start, options.stop))], []
+
+    # integrator preset runs, the last one nearest the tone-on balance (V/s reads as uV/us)
+    if options.passes < 3:
+        raise MeasureError("the balance needs at least three runs")
+    duties, rates = [], []
+    for run in range(1, options.passes + 1):
+        table = read_table(run_folder() / f"limit_{run}.dat", required=("time", "vdiff", "ctrl"))
+        time, vdiff = table["time"], table["vdiff"]
+        duties.append(duty_cycle(time, vdiff, options.start, options.stop))
+        rates.append(drift_rate(time, table["ctrl"], options.drift_start, options.stop))
+    swing = peak_to_peak(time, vdiff, options.start, options.stop)
+    residual = balance_residual(duties, rates)
+    return [("vpp_mv", 1e3 * swing), ("duty_pct", duties[-1]),
+            ("duty_residual_pct", residual), ("duty_balance_pct", duties[-1] + residual),
+            ("ctrl_drift_uv_per_us", rates[-1])], []
+
+
+def rssi(options):
+    folder = run_folder()
+    values = []
+    for step in range(1, len(RSSI_LEVELS_DBV) + 1):
+        table = read_table(folder / f"rssi_{step}.dat", required=("time", "rssi"))
+        time = table["time"]
+        values.append(period_average(time, table["rssi"], options.period,
+                                     options.settle, time[-1]))
+
+    line = fit_line(RSSI_LEVELS_DBV[:6], values[:6])
+    extended = fit_line(RSSI_LEVELS_DBV, values)
+    figures = [(f"rssi_mv_{step}", 1e3 * value) for step, value in enumerate(values, start=1)]
+    figures += [("conformity_db", line.conformity_db),
+                ("conformity_ext_db", extended.conformity_db),
+                ("slope_mv_per_db", line.slope_mv_per_db),
+                ("intercept_dbv", line.intercept_dbv)]
+    return figures, []
+
+
+def noise(options):
+    table = read_table(run_folder() / "noise.dat", required=("frequency", "inoise"))
+    total = density_at(table["frequency"], table["inoise"], options.frequency)
+    own = remove_source(total, options.source)
+    return [("vn_nv", 1e9 * own), ("vn_total_nv", 1e9 * total)], []
+
+
+def loop(options):
+    table = read_table(run_folder() / options.file, required=("frequency", "lre", "lim"))
+    margin = phase_margin(table["frequency"], table["lre"], table["lim"])
+    if margin is None:
+        return [], ["note: loop gain stays below 1, no phase margin"]
+    return [("pm_deg", margin.phase_deg), ("f_cross_khz", 1e-3 * margin.frequency)], []
+
+
+def startup(options):
+    names = ("time", "vdiff", "vocm", "vcm", "idd")
+    table = read_table(run_folder() / "startup.dat", required=names)
+    idd = table["idd"]
+    conditions = [Condition(table["vdiff"], 0.0, 50e-3),
+                  Condition(table["vocm"] - table["vcm"], 0.0, 50e-3),
+                  Condition(idd, idd[-1], 0.05, relative=True)]
+    settled = settle_time(table["time"], conditions, options.ramp)
+    if settled is None:
+        raise Unsettled("note: not settled within the record")
+    return [("settle_us", 1e6 * settled)], []
+
+
+def oplog(options):
+    path = run_folder() / "run.log"
+    try:
+        with path.open(encoding="utf-8", errors="replace") as log:
+            first = log.readline()
+            if not first:
+                raise MeasureError("run.log is empty")
+            log.seek(0)
+            check_operating_point(log)
+    except FileNotFoundError:
+        raise MeasureError("run.log: no such file") from None
+    except OSError as error:
+        raise MeasureError(f"run.log: {error.strerror}") from None
+    return [], []
+
+
+# COMMAND LINE
+
+def parser():
+    top = argparse.ArgumentParser(prog="python3 -m kadlim.post",
+                                  description="Print the figures of one Kadlim testbench run.")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("limit", help="swing and duty cycle of the last stage")
+    command.add_argument("--start", type=float, default=4e-6, help="window start, s")
+    command.add_argument("--stop", type=float, default=12e-6, help="window stop, s")
+    command.add_argument("--drift-start", type=float, default=6e-6,
+                         help="start of the integrator drift fit, s")
+    command.add_argument("--passes", type=int, help="read limit_1.dat to limit_N.dat, "
+                         "runs at stepped integrator presets")
+    command.set_defaults(measure=limit)
+
+    command = commands.add_parser("rssi", help="RSSI line over seven input levels")
+    command.add_argument("--period", type=float, default=244.379e-9, help="IF period, s")
+    command.add_argument("--settle", type=float, default=3e-6, help="averaging start, s")
+    command.set_defaults(measure=rssi)
+
+    command = commands.add_parser("noise", help="input-referred noise density")
+    command.add_argument("--frequency", type=float, default=4.092e6, help="Hz")
+    command.add_argument("--source", type=float, default=SOURCE_DENSITY,
+                         help="source resistor density, V/rtHz")
+    command.set_defaults(measure=noise)
+
+    command = commands.add_parser("loop", help="phase margin of a loop gain")
+    command.add_argument("--file", default="loop.dat", help="table in the run folder")
+    command.set_defaults(measure=loop)
+
+    command = commands.add_parser("startup", help="settling after the supply ramp")
+    command.add_argument("--ramp", type=float, default=10e-6, help="ramp end, s")
+    command.set_defaults(measure=startup)
+
+    command = commands.add_parser("oplog", help="reject a transient operating point")
+    command.set_defaults(measure=oplog)
+    return top
+
+
+def main(arguments=None):
+    options = parser().parse_args(arguments)
+    try:
+        figures, notes = options.measure(options)
+        for name, value in figures:
+            if not math.isfinite(value):
+                raise MeasureError(f"{name} is not finite")
+    except Unsettled as note:
+        print(note)
+        print(f"kadlim.post {options.command}: not settled within the record", file=sys.stderr)
+        return 1
+    except MeasureError as error:
+        print(f"kadlim.post {options.command}: {error}", file=sys.stderr)
+        return 1
+
+    for line in notes:
+        print(line)
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,39 @@
+* kadlim_bias
+.subckt kadlim_bias vdd vss iref vbn vbnc vbpc vcm vbo
+
+* REFERENCE DIODE
+* no cascode here or in the master branch, so the lines cannot rest all off
+Xn2 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2
+Rtie iref vbn 1
+
+* PMOS MASTER
+Xn4 pbias vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xp1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* NMOS CASCODE GATE
+* long narrow diode, so vbnc sits about 0.3 V above a cascode's gate-source voltage
+Xp2 vbnc pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xn5 vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* PMOS CASCODE GATE
+* the top device runs in triode and leaves 0.3 V for the folding sources
+Xp3 pstack vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xp4 vbpc vbpc pstack vdd sky130_fd_pr__pfet_01v8 w=0.57 l=0.5 ad=0.17 as=0.17 pd=1.72 ps=1.72
+Xn6 vbpc vbnc nc vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xn7 nc vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* COMMON-MODE REFERENCE
+* one stage load at 1/3.5 of its current: diode, 4.5 kOhm and twice 20 kOhm, each scaled by 3.5
+Xp5 vcm pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xn8 vcm vcm rsource vss sky130_fd_pr__nfet_01v8 w=2 l=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 20 kOhm added for the longer device's 20 mV lower gate voltage
+Xr1 rsource rmid vss sky130_fd_pr__res_high_po w=0.35 l=35
+Xr2 rmid vss vss sky130_fd_pr__res_high_po w=0.35 l=139.7
+* 4 pF, holds vcm against the input rectifier and the offset loop's integrator
+Xc1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+
+* OFFSET-LOOP TAIL GATE
+Xp6 vbo pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* wide diode at low density, so a narrow tail on vbo carries a few nA
+Xn9 vbo vbo vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=10
+.ends

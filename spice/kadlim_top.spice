@@ -1,0 +1,44 @@
+* kadlim_top
+.subckt kadlim_top vdd vss inp inn outp outn rssi vcm iref
+
+* BIAS
+Xbias vdd vss iref vbn vbnc vbpc vcm vbo kadlim_bias
+
+* INPUT RECTIFIER
+Xrect0 vdd vss inp inn vcm isum vbn vbnc kadlim_rect
+
+* GAIN STAGES
+Xs1 vdd vss inp inn o1p o1n f1p f1n isum vcm vbn vbnc vbpc kadlim_stage
+Xs2 vdd vss o1p o1n o2p o2n f2p f2n isum vcm vbn vbnc vbpc kadlim_stage
+Xs3 vdd vss o2p o2n o3p o3n f3p f3n isum vcm vbn vbnc vbpc kadlim_stage
+Xs4 vdd vss o3p o3n o4p o4n f4p f4n isum vcm vbn vbnc vbpc kadlim_stage
+Xs5 vdd vss o4p o4n o5p o5n f5p f5n isum vcm vbn vbnc vbpc kadlim_stage
+Xs6 vdd vss o5p o5n o6p o6n f6p f6n isum vcm vbn vbnc vbpc kadlim_stage
+Xs7 vdd vss o6p o6n outp outn f7p f7n isum vcm vbn vbnc vbpc kadlim_stage
+
+* OFFSET LOOP
+Xocl vdd vss outp outn f1p f1n vcm vbo vbn vbnc kadlim_ocl
+
+* RSSI
+Xrssi vdd vss isum rssi vbn vbnc kadlim_rssi
+
+* WIRE LOADS
+* estimates for the routes between stage cells, 10 fF on each output and 150 fF on the summing line
+Cw1p o1p vss 10f
+Cw1n o1n vss 10f
+Cw2p o2p vss 10f
+Cw2n o2n vss 10f
+Cw3p o3p vss 10f
+Cw3n o3n vss 10f
+Cw4p o4p vss 10f
+Cw4n o4n vss 10f
+Cw5p o5p vss 10f
+Cw5n o5n vss 10f
+Cw6p o6p vss 10f
+Cw6n o6n vss 10f
+Cw7p outp vss 10f
+Cw7n outn vss 10f
+Cwsum isum vss 150f
+Cwf1p f1p vss 20f
+Cwf1n f1n vss 20f
+.ends

@@ -1,0 +1,220 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+PERIOD = 244.379e-9
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def write_table(path, **columns):
+    # same layout as ngspice wrdata with wr_vecnames and wr_singlescale
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    lines = ["".join(f" {name:<15s}" for name in names)]
+    lines += ["".join(f" {value: .8e} " for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def post(folder, *arguments):
+    environment = dict(os.environ)
+    environment.pop("SIGNOFF_DIR", None)
+    if folder is not None:
+        environment["SIGNOFF_DIR"] = str(folder)
+    result = subprocess.run([sys.executable, "-m", "kadlim.post", *arguments], cwd=ROOT,
+                            env=environment, capture_output=True, text=True, timeout=120)
+    figures = {}
+    for line in result.stdout.splitlines():
+        if "=" in line:
+            match = FIGURE.match(line)
+            assert match, f"stray line {line!r}"
+            figures[match[1]] = float(match[2])
+    return result, figures
+
+
+def failed(result, figures):
+    return result.returncode != 0 and not figures and result.stderr.strip()
+
+
+# LIMITER OUTPUT
+
+def tone(stop=13e-6, duty=0.55):
+    time = np.arange(0, stop + 1e-12, 1e-9)
+    offset = np.sin(np.pi * (duty - 0.5))
+    return time, 0.3 * (offset + np.sin(2 * np.pi * time / PERIOD))
+
+
+def test_limit(tmp_path):
+    time, vdiff = tone()
+    write_table(tmp_path / "limit.dat", time=time, vdiff=vdiff)
+    result, figures = post(tmp_path, "limit", "--start", "4e-6", "--stop", "12e-6")
+    assert result.returncode == 0, result.stderr
+    assert set(figures) == {"vpp_mv", "duty_pct"}
+    assert figures["vpp_mv"] == pytest.approx(600.0, abs=0.2)
+    assert figures["duty_pct"] == pytest.approx(55.0, abs=0.05)
+
+
+def test_limit_cut_mid_row(tmp_path):
+    time, vdiff = tone()
+    path = tmp_path / "limit.dat"
+    write_table(path, time=time, vdiff=vdiff)
+    text = path.read_text()
+    path.write_text(text[:len(text) // 2 + 7])
+    assert failed(*post(tmp_path, "limit"))
+
+
+def test_limit_short_record(tmp_path):
+    time, vdiff = tone(stop=6e-6)
+    write_table(tmp_path / "limit.dat", time=time, vdiff=vdiff)
+    result, figures = post(tmp_path, "limit", "--start", "4e-6", "--stop", "12e-6")
+    assert failed(result, figures)
+    assert "before the window stop" in result.stderr
+
+
+def test_limit_missing_file(tmp_path):
+    result, figures = post(tmp_path, "limit")
+    assert failed(result, figures)
+    assert "no such file" in result.stderr
+
+
+def test_run_folder_required(tmp_path):
+    assert failed(*post(None, "limit"))
+    assert failed(*post(tmp_path / "absent", "limit"))
+
+
+# RSSI
+
+def write_rssi(folder, values):
+    time = np.arange(0, 5e-6 + 1e-12, 0.5e-9)
+    for step, value in enumerate(values, start=1):
+        settling = 0.5 * np.exp(-time / 0.3e-6)
+        ripple = 0.02 * np.sin(4 * np.pi * time / PERIOD + 0.3)
+        write_table(folder / f"rssi_{step}.dat", time=time, rssi=value + settling + ripple)
+
+
+def test_rssi(tmp_path):
+    levels = np.arange(-70.0, 0.0, 10.0)
+    values = 25e-3 * (levels + 95.0)
+    values[-1] -= 30e-3
+    write_rssi(tmp_path, values)
+
+    spread = levels - levels.mean()
+    leverage = 1 / 7 + spread[-1] ** 2 / np.sum(spread**2)
+    slope = 25e-3 - 30e-3 * spread[-1] / np.sum(spread**2)
+
+    result, figures = post(tmp_path, "rssi", "--period", "244.379e-9", "--settle", "3e-6")
+    assert result.returncode == 0, result.stderr
+    for step, value in enumerate(values, start=1):
+        assert figures[f"rssi_mv_{step}"] == pytest.approx(1e3 * value, abs=0.01)
+    assert figures["slope_mv_per_db"] == pytest.approx(25.0, abs=1e-3)
+    assert figures["intercept_dbv"] == pytest.approx(-95.0, abs=0.01)
+    assert figures["conformity_db"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["conformity_ext_db"] == pytest.approx(30e-3 * (1 - leverage) / slope, abs=1e-3)
+
+
+def test_rssi_missing_level(tmp_path):
+    write_rssi(tmp_path, 25e-3 * (np.arange(-70.0, 0.0, 10.0) + 95.0))
+    (tmp_path / "rssi_4.dat").unlink()
+    result, figures = post(tmp_path, "rssi")
+    assert failed(result, figures)
+    assert "rssi_4.dat" in result.stderr
+
+
+# NOISE
+
+def test_noise(tmp_path):
+    frequency = np.logspace(5, 8, 31)
+    write_table(tmp_path / "noise.dat", frequency=frequency,
+                inoise=40e-9 * (frequency / 4.092e6) ** 0.1)
+    result, figures = post(tmp_path, "noise", "--frequency", "4.092e6", "--source", "18.2e-9")
+    assert result.returncode == 0, result.stderr
+    assert figures["vn_total_nv"] == pytest.approx(40.0, abs=1e-3)
+    assert figures["vn_nv"] == pytest.approx(np.sqrt(40.0**2 - 18.2**2), abs=1e-3)
+
+
+def test_noise_below_source(tmp_path):
+    frequency = np.logspace(5, 8, 31)
+    write_table(tmp_path / "noise.dat", frequency=frequency, inoise=15e-9 + 0 * frequency)
+    assert failed(*post(tmp_path, "noise"))
+
+
+# LOOPS
+
+def two_poles(dc):
+    frequency = np.logspace(1, 9, 801)
+    loop = dc / ((1 + 1j * frequency / 1e3) * (1 + 1j * frequency / 1e6))
+    return frequency, loop
+
+
+def test_loop(tmp_path):
+    frequency, loop = two_poles(1e3)
+    write_table(tmp_path / "cmfb.dat", frequency=frequency, lre=loop.real, lim=loop.imag)
+    result, figures = post(tmp_path, "loop", "--file", "cmfb.dat")
+    assert result.returncode == 0, result.stderr
+    assert figures["pm_deg"] == pytest.approx(51.9, abs=0.05)
+    assert figures["f_cross_khz"] == pytest.approx(786.2, rel=1e-3)
+
+
+def test_loop_without_crossover(tmp_path):
+    frequency, loop = two_poles(0.5)
+    write_table(tmp_path / "loop.dat", frequency=frequency, lre=loop.real, lim=loop.imag)
+    result, figures = post(tmp_path, "loop", "--file", "loop.dat")
+    assert result.returncode == 0, result.stderr
+    assert figures == {}
+    assert result.stdout.strip() == "note: loop gain stays below 1, no phase margin"
+
+
+# START-UP
+
+def write_startup(folder, vocm_end):
+    time = np.linspace(0, 300e-6, 3001)
+    vdiff = np.where(time < 50e-6, 1.0 - time / 50e-6, 0.0)                 # in at 47.5 us
+    vocm = np.where(time < 100e-6, 0.9 * time / 100e-6, 0.9) + vocm_end      # in at 94.5 us
+    idd = np.where(time < 150e-6, 300e-6 - time, 150e-6)                     # in at 142.5 us
+    write_table(folder / "startup.dat", time=time, vdiff=vdiff, vocm=vocm,
+                vcm=0.9 + 0 * time, idd=idd)
+
+
+def test_startup(tmp_path):
+    write_startup(tmp_path, 0.0)
+    result, figures = post(tmp_path, "startup", "--ramp", "10e-6")
+    assert result.returncode == 0, result.stderr
+    assert figures == {"settle_us": pytest.approx(132.5, abs=1e-3)}
+
+
+def test_startup_not_settled(tmp_path):
+    write_startup(tmp_path, 0.08)
+    result, figures = post(tmp_path, "startup", "--ramp", "10e-6")
+    assert result.returncode != 0
+    assert figures == {}
+    assert result.stdout.strip() == "note: not settled within the record"
+
+
+# OPERATING POINT
+
+def test_oplog_fallback(tmp_path):
+    shutil.copy(CASES / "fallback.log", tmp_path / "run.log")
+    result, figures = post(tmp_path, "oplog")
+    assert failed(result, figures)
+    assert result.stdout == ""
+
+
+def test_oplog_clean(tmp_path):
+    shutil.copy(CASES / "clean.log", tmp_path / "run.log")
+    result, _ = post(tmp_path, "oplog")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == ""
+
+
+@pytest.mark.parametrize("content", [None, ""])
+def test_oplog_missing_or_empty(tmp_path, content):
+    if content is not None:
+        (tmp_path / "run.log").write_text(content)
+    assert failed(*post(tmp_path, "oplog"))
