@@ -19,17 +19,12 @@ xloadn outn 0 0 vload vload demodn sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
 save v(inp) v(inn) v(outp) v(outn)
 ac dec 40 1k 100meg
 let gain = vdb(outp,outn) - vdb(inp,inn)
-meas ac gain_db max gain
-let edge = gain_db - 3
-meas ac f_low when gain=edge rise=1
-meas ac f_high when gain=edge fall=last
-meas ac gain_if_db find gain at=4.092meg
-let f_low_khz = f_low/1k
-let f_high_mhz = f_high/1meg
-echo "f_low_khz = $&f_low_khz"
-echo "f_high_mhz = $&f_high_mhz"
+wrdata ac.dat gain
 .endc
 .end

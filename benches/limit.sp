@@ -42,19 +42,20 @@ set first = $&natural
 set preset = $&natural
 alter vhold dc = 1
 
-* SECANT ON THE INTEGRATOR DRIFT
-* two runs 2 mV apart, then a third at the preset where the drift extrapolates to zero
-* drift is taken between four-cycle averages from 6 us on, after the tone-on transient
-foreach pass 1 2 3
+* NEWTON STEPS ON THE INTEGRATOR DRIFT
+* runs 1 and 2 sit 2 mV apart and give the drift per volt of preset; runs 3 and 4 each step
+* to where the previous run's drift extrapolates to zero
+* drift is taken between four-cycle averages from 8 us on, after the tone-on transient
+foreach pass 1 2 3 4
   echo "ctrl_preset_$pass = $preset"
   alter vpreset dc = $preset
   tran 0.5n 12u 0 1n
-  meas tran ctrl_start avg v(xdut.xocl.ctrl) from=6u to=6.977516u
+  meas tran ctrl_start avg v(xdut.xocl.ctrl) from=8u to=8.977516u
   meas tran ctrl_stop avg v(xdut.xocl.ctrl) from=11.022484u to=12u
   let vdiff = v(outp) - v(outn)
   let ctrl = v(xdut.xocl.ctrl)
   wrdata limit_$pass$dat vdiff ctrl
-  let drift = (ctrl_stop - ctrl_start)/5.022484u
+  let drift = (ctrl_stop - ctrl_start)/3.022484u
   if $pass = 1
     set drift1 = $&drift
     let next = $first + 2m
@@ -62,7 +63,12 @@ foreach pass 1 2 3
   end
   if $pass = 2
     let slope = ($&drift - ($drift1))/2m
-    let next = $first - ($drift1)/slope
+    set slope = $&slope
+    let next = $first - ($drift1)/($slope)
+    set preset = $&next
+  end
+  if $pass = 3
+    let next = $preset - ($&drift)/($slope)
     set preset = $&next
   end
 end

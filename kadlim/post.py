@@ -4,10 +4,13 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from kadlim import MeasureError
 from kadlim.log import check_operating_point
 from kadlim.loop import phase_margin
 from kadlim.noise import SOURCE_DENSITY, density_at, remove_source
+from kadlim.passband import passband
 from kadlim.rssi import fit_line
 from kadlim.settle import Condition, settle_time
 from kadlim.table import read_table
@@ -47,12 +50,32 @@ def limit(options):
         table = read_table(run_folder() / f"limit_{run}.dat", required=("time", "vdiff", "ctrl"))
         time, vdiff = table["time"], table["vdiff"]
         duties.append(duty_cycle(time, vdiff, options.start, options.stop))
-        rates.append(drift_rate(time, table["ctrl"], options.drift_start, options.stop))
+        rates.append(drift_rate(time, table["ctrl"], options.period, options.drift_start,
+                                options.stop))
     swing = peak_to_peak(time, vdiff, options.start, options.stop)
     residual = balance_residual(duties, rates)
     return [("vpp_mv", 1e3 * swing), ("duty_pct", duties[-1]),
             ("duty_residual_pct", residual), ("duty_balance_pct", duties[-1] + residual),
             ("ctrl_drift_uv_per_us", rates[-1])], []
+
+
+def ac(options):
+    table = read_table(run_folder() / "ac.dat", required=("frequency", "gain"))
+    frequency, gain = table["frequency"], table["gain"]
+    band = passband(frequency, gain)
+    figures = [("gain_db", band.gain_db),
+               ("gain_if_db", float(np.interp(np.log10(options.frequency),
+                                              np.log10(frequency), gain)))]
+    notes = []
+    if band.low is None:
+        notes.append("note: no lower -3 dB edge within the sweep")
+    else:
+        figures.append(("f_low_khz", 1e-3 * band.low))
+    if band.high is None:
+        notes.append("note: no upper -3 dB edge within the sweep")
+    else:
+        figures.append(("f_high_mhz", 1e-6 * band.high))
+    return figures, notes
 
 
 def rssi(options):
@@ -128,11 +151,16 @@ def parser():
     command = commands.add_parser("limit", help="swing and duty cycle of the last stage")
     command.add_argument("--start", type=float, default=4e-6, help="window start, s")
     command.add_argument("--stop", type=float, default=12e-6, help="window stop, s")
-    command.add_argument("--drift-start", type=float, default=6e-6,
-                         help="start of the integrator drift fit, s")
+    command.add_argument("--drift-start", type=float, default=8e-6,
+                         help="start of the integrator drift, s")
+    command.add_argument("--period", type=float, default=244.379e-9, help="IF period, s")
     command.add_argument("--passes", type=int, help="read limit_1.dat to limit_N.dat, "
                          "runs at stepped integrator presets")
     command.set_defaults(measure=limit)
+
+    command = commands.add_parser("ac", help="gain and -3 dB passband of the chain")
+    command.add_argument("--frequency", type=float, default=4.092e6, help="IF, Hz")
+    command.set_defaults(measure=ac)
 
     command = commands.add_parser("rssi", help="RSSI line over seven input levels")
     command.add_argument("--period", type=float, default=244.379e-9, help="IF period, s")

@@ -88,15 +88,15 @@ def period_average(time, signal, period, start, stop):
     return float(area / (end - begin))
 
 
-def drift_rate(time, signal, start, stop):
-    """Least-squares slope of the signal over [start, stop], in units per second."""
-    time, signal = _check(time, signal)
-    _cover(time, start, stop)
-    inside = (time >= start) & (time <= stop)
-    if np.count_nonzero(inside) < 3:
-        raise MeasureError("fewer than three samples in the window")
-    slope, _ = np.polyfit(time[inside] - start, signal[inside], 1)
-    return float(slope)
+def drift_rate(time, signal, period, start, stop):
+    """Slope between whole-period averages at the two ends of [start, stop], per second.
+
+    Averaging whole periods drops a periodic ripple from both ends, so the slope is
+    free of the bias that a straight-line fit through a ripple would carry.
+    """
+    early = period_average(time, signal, period, start, start + period)
+    late = period_average(time, signal, period, stop - period, stop)
+    return float((late - early) / (stop - start - period))
 
 
 def balance_residual(duties, rates):

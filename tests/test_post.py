@@ -61,6 +61,29 @@ def test_limit(tmp_path):
     assert figures["duty_pct"] == pytest.approx(55.0, abs=0.05)
 
 
+def test_limit_balance(tmp_path):
+    # preset runs: duties 55, 45 and 52 %, integrator drift 0, -2 and +0.5 V/s
+    for run, (duty, rate) in enumerate([(0.55, 0.0), (0.45, -2.0), (0.52, 0.5)], start=1):
+        time, vdiff = tone(duty=duty)
+        write_table(tmp_path / f"limit_{run}.dat", time=time, vdiff=vdiff,
+                    ctrl=0.9 + rate * time)
+    result, figures = post(tmp_path, "limit", "--passes", "3", "--drift-start", "6e-6")
+    assert result.returncode == 0, result.stderr
+    assert figures["duty_pct"] == pytest.approx(52.0, abs=0.05)
+    assert figures["ctrl_drift_uv_per_us"] == pytest.approx(0.5, rel=0.01)
+
+    # 5 % of duty per V/s, so +0.5 V/s of drift still has to take 2.5 % off
+    assert figures["duty_residual_pct"] == pytest.approx(-2.5, abs=0.05)
+    assert figures["duty_balance_pct"] == pytest.approx(49.5, abs=0.1)
+
+
+def test_limit_balance_missing_run(tmp_path):
+    time, vdiff = tone()
+    for run in (1, 2):
+        write_table(tmp_path / f"limit_{run}.dat", time=time, vdiff=vdiff, ctrl=0.9 + 0 * time)
+    assert failed(*post(tmp_path, "limit", "--passes", "3"))
+
+
 def test_limit_cut_mid_row(tmp_path):
     time, vdiff = tone()
     path = tmp_path / "limit.dat"
@@ -87,6 +110,31 @@ def test_limit_missing_file(tmp_path):
 def test_run_folder_required(tmp_path):
     assert failed(*post(None, "limit"))
     assert failed(*post(tmp_path / "absent", "limit"))
+
+
+# PASSBAND
+
+def test_ac(tmp_path):
+    frequency = np.logspace(3, 8, 201)
+    response = (1j * frequency / 80e3) / (1 + 1j * frequency / 80e3) / (1 + 1j * frequency / 12e6)
+    write_table(tmp_path / "ac.dat", frequency=frequency,
+                gain=70 + 20 * np.log10(np.abs(response)))
+    result, figures = post(tmp_path, "ac", "--frequency", "4.092e6")
+    assert result.returncode == 0, result.stderr
+    assert figures["gain_db"] == pytest.approx(70.0, abs=0.1)
+    assert figures["f_low_khz"] == pytest.approx(80.0, rel=0.02)
+    assert figures["f_high_mhz"] == pytest.approx(12.0, rel=0.02)
+    assert figures["gain_if_db"] == pytest.approx(69.5, abs=0.1)
+
+
+def test_ac_dead_chain(tmp_path):
+    frequency = np.logspace(3, 8, 201)
+    write_table(tmp_path / "ac.dat", frequency=frequency, gain=-150 + 0 * frequency)
+    result, figures = post(tmp_path, "ac")
+    assert result.returncode == 0, result.stderr
+    assert figures["gain_db"] == pytest.approx(-150.0)
+    assert "f_low_khz" not in figures and "f_high_mhz" not in figures
+    assert "no upper -3 dB edge" in result.stdout
 
 
 # RSSI

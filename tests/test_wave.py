@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from kadlim import MeasureError
-from kadlim.wave import crossings, duty_cycle, peak_to_peak, period_average
+from kadlim.wave import (balance_residual, crossings, drift_rate, duty_cycle, peak_to_peak,
+                         period_average)
 
 PERIOD = 1 / 4.092e6
 
@@ -81,3 +82,27 @@ def test_period_average_needs_a_period():
         period_average(time, signal, PERIOD, 3e-6, 3e-6 + 0.9 * PERIOD)
     with pytest.raises(MeasureError, match="before the window stop"):
         period_average(time, signal, PERIOD, 3e-6, time[-1] + PERIOD)
+
+
+# TONE-ON BALANCE
+
+def test_drift_rate_of_ramp_under_ripple():
+    time = np.linspace(0, 12e-6, 12001)
+    signal = 0.9 + 3.0 * time + 1e-4 * np.sin(2 * np.pi * 8.184e6 * time)
+    assert drift_rate(time, signal, PERIOD, 6e-6, 12e-6) == pytest.approx(3.0, rel=0.02)
+    assert drift_rate(time, -signal, PERIOD, 6e-6, 12e-6) == pytest.approx(-3.0, rel=0.02)
+
+
+def test_balance_residual_known_line():
+    # duty falls 3% per unit of drift rise; the last run still drifts by +1
+    duties = [50.0, 44.0, 52.0]
+    rates = [0.0, 2.0, 1.0]
+    assert balance_residual(duties, rates) == pytest.approx(3.0)
+    assert balance_residual(duties, [0.0, 2.0, -1.0]) == pytest.approx(-3.0)
+
+
+def test_balance_residual_needs_two_distinct_runs():
+    with pytest.raises(MeasureError):
+        balance_residual([50.0, 49.0, 50.0], [1.0, 1.0, 0.5])
+    with pytest.raises(MeasureError):
+        balance_residual([50.0, 49.0], [1.0, 2.0])

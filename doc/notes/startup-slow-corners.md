@@ -1,0 +1,11 @@
+# Start-up too slow at the slow corners
+
+The start-up row misses at ss_cold (269.7 us) and ss_hot (236.8 us) against 200 us. It is met at tt (151.6 us) and at both fast corners.
+
+## Cause
+
+With 2 mV at the input the chain saturates and the OTA switches fully, so the integrator slews at the OTA's tail current over 47 pF until the loop comes out of saturation. For a given loop corner the time goes as 1/V_eff. The OTA pair runs at V_eff of about 90 mV at tt, under the 100 mV budget, and less at -40 C. The slow corner's high capacitors and the lower PTAT current at -40 C add to it.
+
+## Fix
+
+Open, and listed in signoff/pending. A higher loop corner is limited by the upper edge at ss_hot (8.30 MHz against 8 MHz), because the loop's excess phase lifts the passband near 1 MHz.
