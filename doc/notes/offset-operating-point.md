@@ -7,10 +7,12 @@ In the offset row, ngspice falls back to a transient operating point in 45 of th
 Not settled yet. The facts so far:
 
 - The nominal ss_cold point converges (+1.0 mV).
-- A single stage with mismatch converges in every sample tried, with about 2 mV sigma of input offset, well inside the loop's range of about 12 mV at ss_cold.
-- With the integrator node forced to vcm, so that the loop is open, the op still fails in a failing sample. The saturated high-gain chain, not the loop, defeats Newton.
-- Raising itl1, gminsteps or srcsteps, `rshunt`, a larger gmin, nodesets on the stage outputs, and a DC sweep of the supply as continuation were tried on one failing sample. None converged.
+- A single stage with mismatch converges in every sample tried, with about 2 mV sigma of input offset, well inside the loop's range, estimated by hand at about 12 mV at ss_cold.
+- With the integrator node forced to vcm by an ideal source, the op still fails in a failing sample, although the chain is then saturated rather than balanced.
+- With the loop opened at the feedback pair, the chain converges in the same sample, and a DC sweep of the input puts its input offset at +1.4 mV.
+- With the integrator node held by a swept source (0.80 V to 0.95 V in 1 mV steps), the point where that source carries no current is the closed-loop operating point: ctrl at 0.883 V and the output at -20 mV. So the solution exists and lies inside the row's limit, but Newton does not reach it from its own starting point. The sweep took 3 minutes for one sample.
+- Raising itl1, gminsteps or srcsteps, `rshunt`, a larger gmin, nodesets on the stage outputs and on the integrator node, and a DC sweep of the supply as continuation were tried on the same sample. None converged.
 
 ## Fix
 
-Open, and listed in signoff/pending. The next step is to find which node leaves Newton's range in a failing sample.
+Open, and listed in signoff/pending. The held-integrator sweep is too slow for 80 samples a corner as it stands. A coarse bracket of the integrator voltage followed by a release 1 ns into the transient, as the limit bench does with its preset, is the next thing to try.
