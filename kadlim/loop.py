@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from kadlim import MeasureError
+from kadlim import MeasureError, sweep_arrays
 
 
 @dataclass(frozen=True)
@@ -16,14 +16,8 @@ def phase_margin(frequency, real, imag):
 
     Returns None when |L| stays below 1 over the whole sweep.
     """
-    frequency = np.asarray(frequency, dtype=float)
     gain = np.asarray(real, dtype=float) + 1j * np.asarray(imag, dtype=float)
-    if frequency.ndim != 1 or frequency.shape != gain.shape:
-        raise MeasureError("frequency and loop gain differ in length")
-    if frequency.size < 2:
-        raise MeasureError("fewer than two loop gain points")
-    if not (frequency > 0).all() or (np.diff(frequency) <= 0).any():
-        raise MeasureError("loop frequencies are not positive and increasing")
+    frequency, gain = sweep_arrays(frequency, gain, 2, "loop gain")
 
     magnitude = np.abs(gain)
     if not np.isfinite(magnitude).all() or (magnitude == 0).any():

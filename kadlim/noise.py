@@ -2,21 +2,16 @@ import math
 
 import numpy as np
 
-from kadlim import MeasureError
+from kadlim import MeasureError, sweep_arrays
 
 SOURCE_DENSITY = 18.2e-9                # two 10 kOhm source resistors at 27 C, V/rtHz
 
 
 def density_at(frequency, density, target):
     """Noise density at the target frequency, interpolated on log-log axes."""
-    frequency = np.asarray(frequency, dtype=float)
-    density = np.asarray(density, dtype=float)
-    if frequency.ndim != 1 or frequency.shape != density.shape:
-        raise MeasureError("frequency and density differ in length")
-    if frequency.size < 2:
-        raise MeasureError("fewer than two noise points")
-    if not (frequency > 0).all() or not (density > 0).all():
-        raise MeasureError("noise sweep holds a frequency or density that is not positive")
+    frequency, density = sweep_arrays(frequency, np.asarray(density, dtype=float), 2, "noise")
+    if not (density > 0).all():
+        raise MeasureError("noise sweep holds a density that is not positive")
     if not frequency[0] <= target <= frequency[-1]:
         raise MeasureError(f"{target:g} Hz is outside the sweep "
                            f"{frequency[0]:g} Hz to {frequency[-1]:g} Hz")

@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from kadlim import MeasureError
+from kadlim import MeasureError, sweep_arrays
 
 
 @dataclass(frozen=True)
@@ -28,14 +28,7 @@ def _edge(frequency, gain, level, indices):
 
 
 def passband(frequency, gain_db, drop_db=3.0):
-    frequency = np.asarray(frequency, dtype=float)
-    gain = np.asarray(gain_db, dtype=float)
-    if frequency.ndim != 1 or frequency.shape != gain.shape:
-        raise MeasureError("frequency and gain differ in length")
-    if frequency.size < 3:
-        raise MeasureError("fewer than three gain points")
-    if not (frequency > 0).all() or (np.diff(frequency) <= 0).any():
-        raise MeasureError("frequencies are not positive and increasing")
+    frequency, gain = sweep_arrays(frequency, np.asarray(gain_db, dtype=float), 3, "gain")
     if not np.isfinite(gain).all():
         raise MeasureError("gain is not finite")
 

@@ -23,7 +23,8 @@ All figures come from the schematic (SPICE netlists with junction areas and esti
 | Lower -3 dB edge | at most 200 kHz | 69.8 kHz | 97.1 kHz (ss_hot) | met |
 | Upper -3 dB edge | at least 8 MHz | 10.2 MHz | 8.29 MHz (ss_hot) | met |
 | Limited swing, 1 mV peak in | at least 300 mV pp | 850 mV | 610 mV (ff_cold) | met |
-| Duty cycle, at the offset loop's tone-on balance | 47 to 53% | 49.7% | 51.8% (ss_hot) | met |
+| Duty cycle, at the offset loop's tone-on balance | 47 to 53% | 49.7% | 49.5% (ff_hot) | met |
+| Duty change still due at that balance (project row) | within 1% | 0.06% | 0.34% (ss_cold) | met |
 | RSSI conformity, 0.316 to 100 mV | at most 1.5 dB | 0.18 dB | 0.52 dB (ss_hot) | met |
 | RSSI slope | reported | 2.43 mV/dB | 1.50 to 3.36 mV/dB | |
 | Input noise at 4.092 MHz, sources removed | at most 40 nV/rtHz | 34.5 | 37.0 (ss_hot) | met |
