@@ -3,8 +3,9 @@
 
 * REFERENCE DIODE
 * no cascode here or in the master branch, so the lines cannot rest all off
-Xn2 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2
-Rtie iref vbn 1
+Xn2 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+* the reference current reaches the diode through a short poly link, about 0.7 kOhm
+Xtie iref vbn vss sky130_fd_pr__res_high_po w=1 l=1
 
 * PMOS MASTER
 Xn4 pbias vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -35,5 +36,5 @@ Xc1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 * OFFSET-LOOP TAIL GATE
 Xp6 vbo pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * wide diode at low density, so a narrow tail on vbo carries a few nA
-Xn9 vbo vbo vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=10
+Xn9 vbo vbo vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8
 .ends

@@ -6,13 +6,13 @@
 Xm1 foldn inp tail vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
 Xm2 foldp inn tail vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
 * 9 uA, nine fingers of the unit sink, for gm1 near 105 uS
-Xm3 tail vbnc tailc vss sky130_fd_pr__nfet_01v8 w=18 l=1 nf=9
-Xm4 tailc vbn vss vss sky130_fd_pr__nfet_01v8 w=18 l=2 nf=9
+Xm3 tail vbnc tailc vss sky130_fd_pr__nfet_01v8 w=18 l=1 nf=9 ad=5.22 as=5.22 pd=41.22 ps=41.22
+Xm4 tailc vbn vss vss sky130_fd_pr__nfet_01v8 w=18 l=2 nf=9 ad=5.22 as=5.22 pd=41.22 ps=41.22
 
 * FOLDING SOURCES AND CASCODES
-* 8 uA each, just under the whole tail and 3.5 uA above half of it, so no load cuts off at full limiting
-Xm5 foldn vgp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=8
-Xm6 foldp vgp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=8
+* 7.8 uA each at balance, under the 9 uA tail, so one load cuts off at full limiting
+Xm5 foldn vgp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64
+Xm6 foldp vgp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64
 * short and narrow, because their drains load the outputs
 Xm7 outn vbpc foldn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xm8 outp vbpc foldp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -48,3 +48,14 @@ def test_garbled_sweep_fails():
         passband([1, 2, 2], [0, 1, 2])
     with pytest.raises(MeasureError):
         passband([1, 2, 3], [0, np.nan, 2])
+
+
+@pytest.mark.parametrize("first, second", [(61.0, 60.0), (60.0, 61.0)])
+def test_peak_is_the_higher_bump_in_either_order(first, second):
+    frequency = np.logspace(3, 8, 501)
+    position = np.log10(frequency)
+    gain = (first * np.exp(-((position - 5.0) / 0.3) ** 2)
+            + second * np.exp(-((position - 6.5) / 0.3) ** 2))
+    result = passband(frequency, gain)
+    assert result.gain_db == pytest.approx(gain.max())
+    assert result.peak_frequency == pytest.approx(1e5 if first > second else 10**6.5, rel=0.05)
