@@ -12,7 +12,7 @@ Xm4 ctrl mirror vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.
 Xm5 common vbo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * INTEGRATOR
-* 47 pF sets f_hp near 100 kHz with this OTA, keeping its mirror and source poles well above the crossover
+* 47 pF puts the loop crossover near 70 kHz at tt, well below the OTA's own poles near 1 MHz
 Xc1 ctrl vcm sky130_fd_pr__cap_mim_m3_1 w=153 l=153
 
 * FEEDBACK PAIR
