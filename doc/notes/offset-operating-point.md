@@ -1,6 +1,6 @@
 # No operating point in mismatch samples at ss_cold
 
-In the offset row, ngspice falls back to a transient operating point in 45 of the 80 mismatch samples at ss_cold (29 at -40 C, 16 at 85 C). The offset bench rejects those runs, as it must, so the row has no value. The 35 samples that converge lie within -23 to +19 mV.
+In the offset row, ngspice falls back to a transient operating point in 37 of the 80 mismatch samples at ss_cold (25 at -40 C, 12 at 85 C). The offset bench rejects those runs, as it must, so the row has no value. The 43 samples that converge lie within -15.7 to +17.4 mV. The count was 45 before the finger devices got their junction areas, so it moves with small changes.
 
 ## Cause
 

@@ -1,6 +1,6 @@
 # Start-up too slow at the slow corners
 
-The start-up row misses at ss_cold (269.7 us) and ss_hot (236.8 us) against 200 us. It is met at tt (151.6 us) and at both fast corners.
+The start-up row misses at ss_cold (269.6 us) and ss_hot (226.8 us) against 200 us. It is met at tt (148.3 us) and at both fast corners (89 us).
 
 ## Cause
 
@@ -8,4 +8,4 @@ With 2 mV at the input the chain saturates and the OTA switches fully, so the in
 
 ## Fix
 
-Open, and listed in signoff/pending. A higher loop corner is limited by the upper edge at ss_hot (8.30 MHz against 8 MHz), because the loop's excess phase lifts the passband near 1 MHz.
+Open, and listed in signoff/pending. A higher loop corner is limited by the upper edge at ss_hot (8.19 MHz against 8 MHz), because the loop's excess phase lifts the passband near 1 MHz. One attempt is recorded here: with the feedback-pair degeneration at 80 kOhm the start-up time fell to 212 us at ss_cold and 173 us at ss_hot, but the upper edge at ss_hot fell to 7.61 MHz, so the change was not kept.
