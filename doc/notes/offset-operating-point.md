@@ -11,6 +11,7 @@ Not settled yet. The facts so far:
 - With the integrator node forced to vcm by an ideal source, the op still fails in a failing sample, although the chain is then saturated rather than balanced.
 - With the loop opened at the feedback pair, the chain converges in the same sample, and a DC sweep of the input puts its input offset at +1.4 mV.
 - With the integrator node held by a swept source (0.80 V to 0.95 V in 1 mV steps), the point where that source carries no current is the closed-loop operating point: ctrl at 0.883 V and the output at -20 mV. So the solution exists and lies inside the row's limit, but Newton does not reach it from its own starting point. The sweep took 3 minutes for one sample.
+- The count of failing samples follows vbnc. With the cascode diode at W=0.5 L=8 (as built) 37 of 80 fail, at W=1 L=6 23 fail, at W=2 L=4 4 fail, and single samples flip either way between nearby sizes. A lower vbnc leaves the cascodes more room but starves the sinks, and at W=1 L=6 the gain at ff_cold already fell below the row, so none of these was kept.
 - Raising itl1, gminsteps or srcsteps, `rshunt`, a larger gmin, nodesets on the stage outputs and on the integrator node, and a DC sweep of the supply as continuation were tried on the same sample. None converged.
 
 ## Fix
