@@ -15,25 +15,25 @@ Kadlim is a limiting amplifier with a received-signal-strength indicator (RSSI) 
 
 ## Results
 
-All figures come from the schematic (SPICE netlists with junction areas and estimated wire loads, no layout yet), simulated by `signoff run signoff/kadlim.toml` at the five locked corners. The worst corner is the one nearest its limit.
+Every figure below comes from the schematic (SPICE netlists with junction areas and estimated wire loads, no layout yet), simulated by `signoff run signoff/kadlim.toml` at the five locked corners in a clean clone. The worst corner is the one nearest its limit.
 
-| Figure | Limit | tt | Worst corner | State |
-|---|---|---|---|---|
-| Gain, input to last stage | at least 56 dB | 69.5 dB | 58.2 dB (ff_cold) | met |
-| Lower -3 dB edge | at most 200 kHz | 69.8 kHz | 97.1 kHz (ss_hot) | met |
-| Upper -3 dB edge | at least 8 MHz | 10.1 MHz | 8.19 MHz (ss_hot) | met |
-| Limited swing, 1 mV peak in | at least 300 mV pp | 854 mV | 610 mV (ff_cold) | met |
-| Duty cycle, at the offset loop's tone-on balance | 47 to 53% | 49.6% | 50.9% (ss_cold) | met |
-| Duty change still due at that balance (project row) | within 1% | 0.14% | -0.41% (ss_cold) | met |
-| RSSI conformity, 0.316 to 100 mV | at most 1.5 dB | 0.18 dB | 0.55 dB (ss_hot) | met |
-| RSSI slope | reported | 2.44 mV/dB | 1.50 to 3.37 mV/dB | |
-| Input noise at 4.092 MHz, sources removed | at most 40 nV/rtHz | 34.5 | 37.0 (ss_hot) | met |
-| Power at 1.8 V, 27 C | at most 360 uW | 287 uW | | met |
-| CMFB phase margin | at least 60 deg | 88.3 deg | 78.3 deg (ss_hot) | met |
-| Offset-loop phase margin | at least 60 deg | 85.9 deg | 83.0 deg (ss_hot) | met |
-| Start-up, 2 mV at the input | at most 200 us | 148 us | 270 us (ss_cold) | open |
-| Output offset, 80 mismatch samples at ss_cold | within 50 mV | | 37 of 80 samples find no operating point | open |
-| Model RSSI against transistors | within 1 dB | | | model not built |
+| Figure | Limit | tt | Worst corner | State | Run |
+|---|---|---|---|---|---|
+| Gain, input to last stage | at least 56 dB | 69.5 dB | 58.2 dB (ff_cold) | met | signoff run, schematic |
+| Lower -3 dB edge | at most 200 kHz | 69.8 kHz | 97.1 kHz (ss_hot) | met | signoff run, schematic |
+| Upper -3 dB edge | at least 8 MHz | 10.1 MHz | 8.19 MHz (ss_hot) | met | signoff run, schematic |
+| Limited swing, 1 mV peak in | at least 300 mV pp | 854 mV | 610 mV (ff_cold) | met | signoff run, schematic |
+| Duty cycle, at the offset loop's tone-on balance | 47 to 53% | 49.6% | 50.9% (ss_cold) | met | signoff run, schematic |
+| Duty change still due at that balance (project row) | within 1% | 0.14% | -0.41% (ss_cold) | met | signoff run, schematic |
+| RSSI conformity, 0.316 to 100 mV | at most 1.5 dB | 0.18 dB | 0.55 dB (ss_hot) | met | signoff run, schematic |
+| RSSI slope | reported | 2.44 mV/dB | 1.50 to 3.37 mV/dB | | signoff run, schematic |
+| Input noise at 4.092 MHz, sources removed | at most 40 nV/rtHz | 34.5 | 37.0 (ss_hot) | met | signoff run, schematic |
+| Power at 1.8 V, 27 C | at most 360 uW | 287 uW | | met | signoff run, schematic |
+| CMFB phase margin | at least 60 deg | 88.3 deg | 78.3 deg (ss_hot) | met | signoff run, schematic |
+| Offset-loop phase margin | at least 60 deg | 85.9 deg | 83.0 deg (ss_hot) | met | signoff run, schematic |
+| Start-up, 2 mV at the input | at most 200 us | 148 us | 270 us (ss_cold) | open | signoff run, schematic |
+| Output offset, 80 mismatch samples at ss_cold | within 50 mV | | 37 of 80 samples find no operating point | open | signoff run, schematic |
+| Model RSSI against transistors | within 1 dB | | | model not built | none yet |
 
 Open items, with their reasons, are listed in `signoff/pending`. The design notes in `doc/notes/` record each design failure met so far, and `doc/design_review.rst` keeps the plan review's findings with their state.
 
