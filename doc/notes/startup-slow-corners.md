@@ -6,6 +6,8 @@ The start-up row misses at ss_cold (269.6 us) and ss_hot (226.8 us) against 200 
 
 With 2 mV at the input the chain saturates and the OTA switches fully, so the integrator slews at the OTA's tail current over 47 pF until the loop comes out of saturation. For a given loop corner the time goes as 1/V_eff. The OTA pair runs at V_eff of about 90 mV at tt, under the 100 mV budget, and less at -40 C. The slow corner's high capacitors and the lower PTAT current at -40 C add to it.
 
+For a given loop corner f_c the time goes as T x f_c ~ A_chain x V_os / (2 pi V_eff). The chain gain is what separates the corners: 71 dB at ss_cold and 77 dB at ss_hot against 58 dB at ff_cold. By hand, most of that spread comes from the strong-inversion loads, whose gm follows mobility. The slow corners therefore carry both the highest gain and the lowest V_eff.
+
 ## Fix
 
-Open, and listed in signoff/pending. A higher loop corner is limited by the upper edge at ss_hot (8.19 MHz against 8 MHz), because the loop's excess phase lifts the passband near 1 MHz. One attempt is recorded here: with the feedback-pair degeneration at 80 kOhm the start-up time fell to 212 us at ss_cold and 173 us at ss_hot, but the upper edge at ss_hot fell to 7.61 MHz, so the change was not kept.
+Open, and listed in signoff/pending. A higher loop corner is limited by the upper edge at ss_hot (8.19 MHz against 8 MHz), because the loop's excess phase lifts the passband near 1 MHz. One attempt is recorded here: with the feedback-pair degeneration at 80 kOhm the start-up time fell to 212 us at ss_cold and 173 us at ss_hot, but the upper edge at ss_hot fell to 7.61 MHz, so the change was not kept. A flatter gain over the corners would shorten the slow corners most, but it means a load in weak inversion, against the plan's strong-inversion load, so it is an architecture change that needs a review first.
