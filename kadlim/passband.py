@@ -14,12 +14,11 @@ class Passband:
 
 
 def _edge(frequency, gain, level, indices):
-    # walk away from the peak and interpolate on a log frequency axis
-    previous = None
+    # walk away from the peak, which is the first index, and interpolate on a log frequency axis
+    indices = iter(indices)
+    previous = next(indices)
     for index in indices:
         if gain[index] < level:
-            if previous is None:
-                return None
             where = np.log10(frequency[[previous, index]])
             fraction = (gain[previous] - level) / (gain[previous] - gain[index])
             return float(10 ** (where[0] + fraction * (where[1] - where[0])))
