@@ -9,3 +9,5 @@ The reference diode was a low-voltage cascode whose cascode gate, vbnc, came fro
 ## Fix
 
 The reference diode and the PMOS master branch have no cascode. vbnc is made from the master and only cascodes the copies. The copies' Vds now differs from the diode's, which costs a few percent of current accuracy at L = 2 um.
+
+Figures come from a scratch ngspice deck of the bias and two stages on the schematic at tt.

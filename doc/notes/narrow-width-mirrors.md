@@ -13,3 +13,5 @@ In weak and moderate inversion the current density of pfet_01v8 at W = 1.5 um is
 
 - Every ratio in a mirror is now made of fingers of one width (`nf`, 2 um a finger), with the ratio set by the finger count.
 - The replicas use the loads' width and a longer channel (W=2 L=7). The longer device still sits 20 mV lower in gate voltage, so 20 kOhm is added to each replica's degeneration.
+
+Figures come from scratch ngspice decks of single devices and of the bias with two stages, on the schematic at tt, before the sign-off compatibility mode was adopted (see simulator-compatibility-mode.md).

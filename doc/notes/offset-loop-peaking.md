@@ -12,3 +12,5 @@ The loop gain, measured by the Blackman method at the integrator, kept losing ph
 - The OTA input pair went from L=20 to L=14 and its mirror from L=4 to L=2, which moved their poles up.
 
 The phase margin is now 86 degrees at tt. The mirror's shorter channel costs matching, which is part of the open large-signal imbalance (see signoff/pending, ocl_imbalance).
+
+Figures come from scratch ngspice decks of the whole chain on the schematic at tt, in the default compatibility mode; the phase margin after the fix is from `signoff sim` on the schematic.

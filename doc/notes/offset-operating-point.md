@@ -17,3 +17,5 @@ Not settled yet. The facts so far:
 ## Fix
 
 Open, and listed in signoff/pending. The held-integrator sweep is too slow for 80 samples a corner as it stands. A coarse bracket of the integrator voltage followed by a release 1 ns into the transient, as the limit bench does with its preset, is the next thing to try.
+
+Counts come from `signoff run` and `signoff sim` of the offset bench on the schematic; the single-sample experiments are scratch decks made from the same run folder.

@@ -11,3 +11,5 @@ For a given loop corner f_c the time goes as T x f_c ~ A_chain x V_os / (2 pi V_
 ## Fix
 
 Open, and listed in signoff/pending. A higher loop corner is limited by the upper edge at ss_hot (8.19 MHz against 8 MHz), because the loop's excess phase lifts the passband near 1 MHz. One attempt is recorded here: with the feedback-pair degeneration at 80 kOhm the start-up time fell to 212 us at ss_cold and 173 us at ss_hot, but the upper edge at ss_hot fell to 7.61 MHz, so the change was not kept. A flatter gain over the corners would shorten the slow corners most, but it means a load in weak inversion, against the plan's strong-inversion load, so it is an architecture change that needs a review first.
+
+Figures come from `signoff run` on the schematic; the recorded attempt is `signoff sim` on a copy.
