@@ -5,20 +5,25 @@ PYTHON ?= python3
 BENCHES := limit ac noise offset cmfb ocl rssi startup
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test pytest signoff $(addprefix sim-,$(BENCHES))
+.PHONY: sim test pytest signoff deps $(addprefix sim-,$(BENCHES))
 
 sim: $(addprefix sim-,$(BENCHES))
 
-$(addprefix sim-,$(BENCHES)): sim-%:
+# PYTHON PACKAGES
+# installed on first use, so a fresh machine runs the two commands of the README
+deps:
+	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+
+$(addprefix sim-,$(BENCHES)): sim-%: deps
 	signoff sim signoff/kadlim.toml $* --corner tt --samples 0
 
 test: pytest signoff
 
-pytest:
+pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole; only PASS, or OPEN with every failure pending, gets through
-signoff:
+signoff: deps
 	@mkdir -p build; status=0; \
 	for config in $(CONFIGS); do \
 	  log=build/$$(basename $$config .toml).signoff.log; \
