@@ -3,7 +3,9 @@
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
-biref vdd iref i = 2u*(temper+273.15)/300.15
+* iref_ptat=0 holds the reference at a constant 2 uA, for the crossings run
+.param iref_ptat=1
+biref vdd iref i = 2u*(1 + {iref_ptat}*((temper+273.15)/300.15 - 1))
 xdut vdd 0 inp inn outp outn rssi vcm iref kadlim_top
 
 * SOURCE

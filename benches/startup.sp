@@ -4,7 +4,9 @@
 * SUPPLY AND REFERENCE
 * 10 us supply ramp; the reference current follows the supply as a bandgap core would
 vdd vdd 0 pwl(0 0 10u {vdd})
-biref vdd iref i = 2u*(temper+273.15)/300.15*min(1, max(0, v(vdd)/{vdd}))
+* iref_ptat=0 holds the reference at a constant 2 uA, for the crossings run
+.param iref_ptat=1
+biref vdd iref i = 2u*(1 + {iref_ptat}*((temper+273.15)/300.15 - 1))*min(1, max(0, v(vdd)/{vdd}))
 xdut vdd 0 inp inn outp outn rssi vcm iref kadlim_top
 
 * SOURCE
