@@ -24,12 +24,11 @@ Xn6 vbpc vbnc nc vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=
 Xn7 nc vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * COMMON-MODE REFERENCE
-* one stage load at 1/3.5 of its current: diode, 4.5 kOhm and twice 20 kOhm, each scaled by 3.5
+* one stage load at 1/6.5 of its current: one finger 6.5 times longer, 15 kOhm and twice 12 kOhm scaled by 6.5
 Xp5 vcm pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xn8 vcm vcm rsource vss sky130_fd_pr__nfet_01v8 w=2 l=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 20 kOhm added for the longer device's 20 mV lower gate voltage
-Xr1 rsource rmid vss sky130_fd_pr__res_high_po w=0.35 l=35
-Xr2 rmid vss vss sky130_fd_pr__res_high_po w=0.35 l=139.7
+Xn8 vcm vcm rsource vss sky130_fd_pr__nfet_01v8 w=2 l=3.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xr1 rsource rmid vss sky130_fd_pr__res_high_po w=0.69 l=205.59
+Xr2 rmid vss vss sky130_fd_pr__res_high_po w=0.69 l=329.61
 * 4 pF, holds vcm against the input rectifier and the offset loop's integrator
 Xc1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 

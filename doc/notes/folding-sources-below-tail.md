@@ -12,4 +12,16 @@ Worked by hand and not yet simulated node by node: at full limiting the input de
 
 ## Fix
 
-Open. The choice is to be made again with the corner and mismatch work, either by raising the folding sources and taking the power, or by keeping them and showing recovery and duty over mismatch.
+Each folding source is now 12 fingers of W=2 L=2 and carries about 6.5 uA of load current above the input device's share. The power is paid mostly from the CMFB. The old diode-output CMFB with its 2 uA tail and 1 uA output branch became a five-transistor amplifier on a 1 uA tail (see cmfb-loop-gain.md), which saves about 2 uA a stage.
+
+Nominal figures from a scratch deck of the whole chain on the schematic (stage 4):
+
+| Corner | Folding source | Tail | Ratio |
+|---|---|---|---|
+| tt | 10.92 uA | 8.92 uA | 1.224 |
+| ss_cold | 7.94 uA | 6.79 uA | 1.170 |
+| ss_hot | 12.32 uA | 9.95 uA | 1.239 |
+| ff_cold | 9.01 uA | 7.51 uA | 1.200 |
+| ff_hot | 13.82 uA | 11.16 uA | 1.238 |
+
+The supply current at tt is 190.7 uA, 343 uW. The margin over mismatch samples has not been run yet.
