@@ -45,7 +45,8 @@ alter vhold dc = 1
 * NEWTON STEPS ON THE INTEGRATOR DRIFT
 * runs 1 and 2 sit 2 mV apart and give the drift per volt of preset; runs 3 and 4 each step
 * to where the previous run's drift extrapolates to zero
-* drift is taken between four-cycle averages from 8 us on, after the tone-on transient
+* drift is taken between four-period averages from 8 us on, after the tone-on transient, as the
+* post script takes it
 foreach pass 1 2 3 4
   echo "ctrl_preset_$pass = $preset"
   alter vpreset dc = $preset

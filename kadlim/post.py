@@ -51,7 +51,7 @@ def limit(options):
         time, vdiff = table["time"], table["vdiff"]
         duties.append(duty_cycle(time, vdiff, options.start, options.stop))
         rates.append(drift_rate(time, table["ctrl"], options.period, options.drift_start,
-                                options.stop))
+                                options.stop, options.drift_periods))
     swing = peak_to_peak(time, vdiff, options.start, options.stop)
     residual = balance_residual(duties, rates)
     return [("vpp_mv", 1e3 * swing), ("duty_pct", duties[-1]),
@@ -125,7 +125,7 @@ def startup(options):
     return [("settle_us", 1e6 * settled)], []
 
 
-def oplog(options):
+def check_run_log():
     path = run_folder() / "run.log"
     try:
         with path.open(encoding="utf-8", errors="replace") as log:
@@ -138,6 +138,10 @@ def oplog(options):
         raise MeasureError("run.log: no such file") from None
     except OSError as error:
         raise MeasureError(f"run.log: {error.strerror}") from None
+
+
+def oplog(options):
+    check_run_log()
     return [], []
 
 
@@ -147,37 +151,48 @@ def parser():
     top = argparse.ArgumentParser(prog="python3 -m kadlim.post",
                                   description="Print the figures of one Kadlim testbench run.")
     commands = top.add_subparsers(dest="command", required=True)
+    checked = argparse.ArgumentParser(add_help=False)
+    checked.add_argument("--operating-point", action="store_true",
+                         help="fail when run.log shows the transient operating-point fallback")
 
-    command = commands.add_parser("limit", help="swing and duty cycle of the last stage")
+    command = commands.add_parser("limit", help="swing and duty cycle of the last stage",
+                                  parents=[checked])
     command.add_argument("--start", type=float, default=4e-6, help="window start, s")
     command.add_argument("--stop", type=float, default=12e-6, help="window stop, s")
     command.add_argument("--drift-start", type=float, default=8e-6,
                          help="start of the integrator drift, s")
+    command.add_argument("--drift-periods", type=int, default=4,
+                         help="IF periods averaged at each end of the drift")
     command.add_argument("--period", type=float, default=244.379e-9, help="IF period, s")
     command.add_argument("--passes", type=int, help="read limit_1.dat to limit_N.dat, "
                          "runs at stepped integrator presets")
     command.set_defaults(measure=limit)
 
-    command = commands.add_parser("ac", help="gain and -3 dB passband of the chain")
+    command = commands.add_parser("ac", help="gain and -3 dB passband of the chain",
+                                  parents=[checked])
     command.add_argument("--frequency", type=float, default=4.092e6, help="IF, Hz")
     command.set_defaults(measure=ac)
 
-    command = commands.add_parser("rssi", help="RSSI line over seven input levels")
+    command = commands.add_parser("rssi", help="RSSI line over seven input levels",
+                                  parents=[checked])
     command.add_argument("--period", type=float, default=244.379e-9, help="IF period, s")
     command.add_argument("--settle", type=float, default=3e-6, help="averaging start, s")
     command.set_defaults(measure=rssi)
 
-    command = commands.add_parser("noise", help="input-referred noise density")
+    command = commands.add_parser("noise", help="input-referred noise density",
+                                  parents=[checked])
     command.add_argument("--frequency", type=float, default=4.092e6, help="Hz")
     command.add_argument("--source", type=float, default=SOURCE_DENSITY,
                          help="source resistor density, V/rtHz")
     command.set_defaults(measure=noise)
 
-    command = commands.add_parser("loop", help="phase margin of a loop gain")
+    command = commands.add_parser("loop", help="phase margin of a loop gain",
+                                  parents=[checked])
     command.add_argument("--file", default="loop.dat", help="table in the run folder")
     command.set_defaults(measure=loop)
 
-    command = commands.add_parser("startup", help="settling after the supply ramp")
+    command = commands.add_parser("startup", help="settling after the supply ramp",
+                                  parents=[checked])
     command.add_argument("--ramp", type=float, default=10e-6, help="ramp end, s")
     command.set_defaults(measure=startup)
 
@@ -189,6 +204,8 @@ def parser():
 def main(arguments=None):
     options = parser().parse_args(arguments)
     try:
+        if getattr(options, "operating_point", False):
+            check_run_log()
         figures, notes = options.measure(options)
         for name, value in figures:
             if not math.isfinite(value):

@@ -88,15 +88,20 @@ def period_average(time, signal, period, start, stop):
     return float(area / (end - begin))
 
 
-def drift_rate(time, signal, period, start, stop):
-    """Slope between whole-period averages at the two ends of [start, stop], per second.
+def drift_rate(time, signal, period, start, stop, periods=1):
+    """Slope between averages of `periods` whole periods at the two ends of [start, stop], per second.
 
     Averaging whole periods drops a periodic ripple from both ends, so the slope is
     free of the bias that a straight-line fit through a ripple would carry.
     """
-    early = period_average(time, signal, period, start, start + period)
-    late = period_average(time, signal, period, stop - period, stop)
-    return float((late - early) / (stop - start - period))
+    if periods < 1:
+        raise MeasureError(f"{periods} periods at each end, at least one needed")
+    span = periods * period
+    if not stop - start > span:
+        raise MeasureError(f"window of {stop - start:g} s is too short for two ends of {span:g} s")
+    early = period_average(time, signal, period, start, start + span)
+    late = period_average(time, signal, period, stop - span, stop)
+    return float((late - early) / (stop - start - span))
 
 
 def balance_residual(duties, rates):

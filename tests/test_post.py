@@ -266,3 +266,31 @@ def test_oplog_missing_or_empty(tmp_path, content):
     if content is not None:
         (tmp_path / "run.log").write_text(content)
     assert failed(*post(tmp_path, "oplog"))
+
+
+@pytest.mark.parametrize("log, passes", [("clean.log", True), ("fallback.log", False),
+                                         (None, False)])
+def test_operating_point_flag(tmp_path, log, passes):
+    time, vdiff = tone()
+    write_table(tmp_path / "limit.dat", time=time, vdiff=vdiff)
+    if log is not None:
+        shutil.copy(CASES / log, tmp_path / "run.log")
+    result, figures = post(tmp_path, "limit", "--operating-point")
+    if passes:
+        assert result.returncode == 0, result.stderr
+        assert figures["duty_pct"] == pytest.approx(55.0, abs=0.05)
+    else:
+        assert failed(result, figures)
+
+
+def test_limit_balance_drift_periods(tmp_path):
+    # four-period ends, as the deck takes them, read the same drift as one-period ends
+    for run, (duty, rate) in enumerate([(0.55, 0.0), (0.45, -2.0), (0.52, 0.5)], start=1):
+        time, vdiff = tone(duty=duty)
+        write_table(tmp_path / f"limit_{run}.dat", time=time, vdiff=vdiff,
+                    ctrl=0.9 + rate * time + 0.01 * np.sin(2 * np.pi * time / PERIOD))
+    result, figures = post(tmp_path, "limit", "--passes", "3", "--drift-start", "8e-6",
+                           "--drift-periods", "4")
+    assert result.returncode == 0, result.stderr
+    assert figures["ctrl_drift_uv_per_us"] == pytest.approx(0.5, rel=0.01)
+    assert figures["duty_residual_pct"] == pytest.approx(-2.5, abs=0.05)

@@ -106,3 +106,19 @@ def test_balance_residual_needs_two_distinct_runs():
         balance_residual([50.0, 49.0, 50.0], [1.0, 1.0, 0.5])
     with pytest.raises(MeasureError):
         balance_residual([50.0, 49.0], [1.0, 2.0])
+
+
+@pytest.mark.parametrize("periods", [1, 4])
+def test_drift_rate_over_several_periods(periods):
+    time = np.arange(0, 12e-6 + 1e-12, 1e-9)
+    signal = 0.9 + 2.0 * time + 0.05 * np.sin(2 * np.pi * time / PERIOD)
+    assert drift_rate(time, signal, PERIOD, 8e-6, 12e-6, periods) == pytest.approx(2.0, rel=0.01)
+    assert drift_rate(time, -signal, PERIOD, 8e-6, 12e-6, periods) == pytest.approx(-2.0, rel=0.01)
+
+
+def test_drift_rate_needs_room_for_both_ends():
+    time = np.arange(0, 12e-6 + 1e-12, 1e-9)
+    with pytest.raises(MeasureError, match="too short"):
+        drift_rate(time, time, PERIOD, 11.5e-6, 12e-6, 4)
+    with pytest.raises(MeasureError, match="at least one"):
+        drift_rate(time, time, PERIOD, 8e-6, 12e-6, 0)

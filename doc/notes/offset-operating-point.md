@@ -14,8 +14,10 @@ Not settled yet. The facts so far:
 - The count of failing samples follows vbnc. With the cascode diode at W=0.5 L=8 (as built) 37 of 80 fail, at W=1 L=6 23 fail, at W=2 L=4 4 fail, and single samples flip either way between nearby sizes. A lower vbnc leaves the cascodes more room but starves the sinks, and at W=1 L=6 the gain at ff_cold already fell below the row, so none of these was kept.
 - Raising itl1, gminsteps or srcsteps, `rshunt`, a larger gmin, nodesets on the stage outputs and on the integrator node, and a DC sweep of the supply as continuation were tried on the same sample. None converged.
 
+- A held-integrator search was tried in the offset and limit decks: the integrator held through a bench switch at a preset referred to vcm, twelve bisection steps on the sign of the hold current over +/-0.3 V, then two false-position steps, and a release 1 ns into the transient. Even at ss_cold with nominal devices the held operating point at vcm needed source stepping, and the next presets (+/-0.15 V, where the chain is saturated) fell back to a transient operating point. Bisection must visit saturated presets, so it cannot work while Newton fails on a saturated chain. The decks were not kept.
+
 ## Fix
 
-Open, and listed in signoff/pending. The held-integrator sweep is too slow for 80 samples a corner as it stands. A coarse bracket of the integrator voltage followed by a release 1 ns into the transient, as the limit bench does with its preset, is the next thing to try.
+Open. Every bench that starts from an operating point now rejects the fallback (`--operating-point` on its post, or the `oplog` post of the offset bench). The next attempts are a DC sweep of the held preset over a narrow window around the nominal balance, which converges by continuation but took 3 minutes a sample at 1 mV steps, and a mend of the saturated state itself, since a load cut off at full limiting leaves a node held only by leakage.
 
 Counts come from `signoff run` and `signoff sim` of the offset bench on the schematic; the single-sample experiments are scratch decks made from the same run folder.
