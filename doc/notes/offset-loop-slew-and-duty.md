@@ -42,3 +42,7 @@ At tone-on both pairs switch fully, so the duty balance is D = 1/(2 + e) with e 
 The upper edge at ss_hot rose from 8.19 MHz to 8.60 MHz, because the longer mirror at more current lifts the OTA's poles and the loop peaks less. With 12 mismatch samples at each slow corner, settle_us spans 8.0 to 221.9 us at ss_cold and 4.1 to 190.2 us at ss_hot. One sample of 24 (ss_cold, sample 11) misses 200 us.
 
 Scratch figures come from decks made from the `signoff sim` run folders (same models and compatibility mode), with the OTA variants swapped into the cell file.
+
+## Limit balance at tt
+
+The limit bench's four preset runs no longer bring the integrator to rest at tt. The last run still drifts by -4.2 uV/us, so limit_balance reads 1.17% against 1% (duty 50.29%, duty at the extrapolated balance 51.46%, power 290.1 uW, swing 909 mV, `signoff sim` at tt on the schematic). The deck's Newton steps assume that the drift is linear in the preset over 2 mV. The doublet's transconductance changes with its input, so that assumption is weaker than with a plain pair. This is open.
