@@ -5,7 +5,7 @@ PYTHON ?= python3
 BENCHES := limit ac noise offset cmfb ocl rssi startup
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test pytest signoff $(addprefix sim-,$(BENCHES))
+.PHONY: sim test pytest signoff layout $(addprefix sim-,$(BENCHES))
 
 sim: $(addprefix sim-,$(BENCHES))
 
@@ -14,11 +14,20 @@ $(addprefix sim-,$(BENCHES)): sim-%:
 
 test: pytest signoff
 
+# the drawn stage, rebuilt from scratch so no stale cell is read back
+PDK_ROOT ?= /opt/pdk
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/kadlim_stage.tcl > magic.log 2>&1 < /dev/null
+	test -s build/layout/kadlim_stage.gds
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole; only PASS, or OPEN with every failure pending, gets through
-signoff:
+signoff: layout
 	@mkdir -p build; status=0; \
 	for config in $(CONFIGS); do \
 	  log=build/$$(basename $$config .toml).signoff.log; \

@@ -22,10 +22,10 @@ Xm8 outp vbpc foldp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.5
 Xm9 outn outn loadn vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xm10 outp outp loadp vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 4.5 kOhm each, split to a common sense node that sits at virtual ground for the difference
-Xr1 loadn sense vss sky130_fd_pr__res_high_po w=1 l=12.7
-Xr2 loadp sense vss sky130_fd_pr__res_high_po w=1 l=12.7
+Xr1 loadn sense vss sky130_fd_pr__res_high_po w=0.35 l=3.56
+Xr2 loadp sense vss sky130_fd_pr__res_high_po w=0.35 l=3.56
 * 20 kOhm, carries both load currents, so sense moves with the common mode alone
-Xr3 sense vss vss sky130_fd_pr__res_high_po w=1 l=60
+Xr3 sense vss vss sky130_fd_pr__res_high_po w=0.35 l=19
 
 * COMMON-MODE REFERENCE
 * load replica at 1/3.5 of the current, resistors scaled up by 3.5
