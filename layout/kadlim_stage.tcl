@@ -64,10 +64,6 @@ proc m3v {x y1 y2} {
     paint_box metal3 [expr {$x-0.17}] [expr {min($y1,$y2)-0.17}] [expr {$x+0.17}] [expr {max($y1,$y2)+0.17}]
 }
 
-proc m3h {y x1 x2} {
-    paint_box metal3 [expr {min($x1,$x2)-0.17}] [expr {$y-0.17}] [expr {max($x1,$x2)+0.17}] [expr {$y+0.17}]
-}
-
 # m3 spine through a list of m2 points on one net, with a via2 at each
 proc spine {x ys} {
     set ys [lsort -real $ys]
@@ -392,7 +388,6 @@ foreach name {a b c d e} {
     set height [row_height $cells]
     set row_y($name) [expr {$y + $height/2.0}]
     set row_top($name) [expr {$y + $height}]
-    set row_bottom($name) $y
     set y [expr {$y + $height + $channel}]
 }
 
@@ -495,7 +490,7 @@ foreach dummy [list 0 [expr {$last - 1}]] {
     via1 $x $y
     m2v $x $y $tail_b
 }
-set tail_x [stripe_x pair 15]
+set tail_x [stripe_x pair [expr {$last - 3}]]
 spine $tail_x [list $tail_a $tail_b]
 label_at inp metal2 [gate_x pair [lindex $fingers_n 0]] $inp_bar
 label_at inn metal2 [gate_x pair [lindex $fingers_p 0]] $inn_bar
@@ -644,7 +639,6 @@ set vss_d [strap cmfb_pair_r 0 -1.25]
 m2h $vss_d $left_edge [stripe_x cmfb_pair_r 0]
 
 spine $left_edge [list $vss_rail $vss_a $row_y(b) $vss_c $vss_mirror $vss_d]
-ring_tap pair left $row_y(b)
 
 # CASCODES
 set x_fn [expr {([centre_x sense] + [centre_x degen_n])/2.0}]
