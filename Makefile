@@ -8,7 +8,7 @@ CROSSING_BENCHES := ac cmfb ocl rssi limit
 JOBS ?= 6
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test pytest signoff deps crossings $(addprefix sim-,$(BENCHES))
+.PHONY: sim test pytest signoff deps crossings layout $(addprefix sim-,$(BENCHES))
 
 sim: $(addprefix sim-,$(BENCHES))
 
@@ -22,11 +22,20 @@ $(addprefix sim-,$(BENCHES)): sim-%: deps
 
 test: pytest signoff
 
+# the drawn stage, rebuilt from scratch so no stale cell is read back
+PDK_ROOT ?= /opt/pdk
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/kadlim_stage.tcl > magic.log 2>&1 < /dev/null
+	test -s build/layout/kadlim_stage.gds
+
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole; only PASS, or OPEN with every failure pending, gets through
-signoff: deps
+signoff: deps layout
 	@mkdir -p build; status=0; \
 	for config in $(CONFIGS); do \
 	  log=build/$$(basename $$config .toml).signoff.log; \
