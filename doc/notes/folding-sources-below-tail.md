@@ -25,3 +25,21 @@ Nominal figures from a scratch deck of the whole chain on the schematic (stage 4
 | ff_hot | 13.82 uA | 11.16 uA | 1.238 |
 
 The supply current at tt is 190.7 uA, 343 uW. The margin over mismatch samples has not been run yet.
+
+## Margin over mismatch
+
+Over mismatch the margin at ss_cold fell to a few percent. The margin follows vcm (correlation 0.95), because the load current is referred through the pbias mirror (Xn4, Xp1, Xp5) and the common-mode reference, while the tail comes straight from vbn. vcm is about 250 kOhm of degeneration above the replica's gate, so a current error in Xp5 moves vcm by tens of millivolts and every load current with it.
+
+The pbias master (Xn4, Xp1) now has two fingers of the W=2 L=2 unit and carries 2 uA, so every copy keeps its unit density and its current. The offset loop's tail copy (Xp6) reads 1002 nA at tt before and after the change (738 nA against 728 nA at ss_cold, 1173 nA against 1161 nA at ss_hot). The extra microampere costs about 1.8 uW.
+
+Operating points of the whole chain over 20 mismatch samples (seeds 1 to 20, scratch deck on the schematic), folding-source current minus tail current on the worse side of every stage:
+
+| Corner | Nominal | Mean | Sigma per side | Sigma per die | Worst sample | Worst ratio |
+|---|---|---|---|---|---|---|
+| ss_cold, master at one finger | | 1.13 uA | 0.40 uA | 0.33 uA | 0.24 uA | 1.036 |
+| ss_cold | 1.22 uA | 1.18 uA | 0.37 uA | 0.29 uA | 0.42 uA | 1.064 |
+| ss_hot | 2.44 uA | 2.39 uA | 0.35 uA | 0.28 uA | 1.64 uA | 1.168 |
+
+The worst sample per seed at ss_cold, 1 to 20: 0.42, 0.76, 0.56, 0.81, 1.22, 0.55, 0.89, 0.78, 0.87, 1.06, 0.85, 1.02, 0.59, 1.00, 1.42, 0.61, 0.78, 1.63, 0.73 and 1.02 uA.
+
+A larger replica (Xn8 and Xm11 at W=4 L=10) did not move the spread (0.24 uA worst, 0.33 uA per die), so Xp5 and the master dominate. Copies at L=4 would match better but do not track the L=2 copies over the corners. With Xn4 at W=4 L=4 the vcm copy carried 1.36 uA at tt and 1.59 times its old current at ss_cold, and with Xp1 at L=4 the offset loop's tail rose from 1002 nA to 1337 nA at tt.
