@@ -5,7 +5,7 @@
 Xbias vdd vss iref vbn vbnc vbpc vcm vbo kadlim_bias
 
 * INPUT RECTIFIER
-Xrect0 vdd vss inp inn vcm isum vbn vbnc kadlim_rect
+Xrect0 vdd vss inp inn vcm isum vbn vbnc kadlim_rect_input
 
 * GAIN STAGES
 Xs1 vdd vss inp inn o1p o1n f1p f1n isum vcm vbn vbnc vbpc kadlim_stage
