@@ -1,32 +1,33 @@
 # DEVICE SIZES
 # Total width in um, length in um, fingers. Mirrors spice/kadlim_stage.spice and spice/kadlim_rect.spice.
 set sizes {
-    input       {w 40   l 0.5  nf 8}
+    input       {w 40   l 0.5  nf 4}
     tail_cas    {w 18   l 1    nf 9}
-    tail_sink   {w 18   l 2    nf 9}
-    fold        {w 16   l 2    nf 8}
-    cascode     {w 2    l 0.5  nf 1}
-    load        {w 2    l 2    nf 2}
-    replica     {w 2    l 7    nf 1}
+    tail_sink   {w 54   l 2    nf 27 rows 3}
+    fold        {w 24   l 2    nf 12 rows 2}
+    cascode     {w 4    l 0.5  nf 2}
+    load        {w 8    l 2    nf 4}
+    replica     {w 2    l 3.25 nf 1}
     replica_top {w 2    l 2    nf 1}
-    cmfb_tail   {w 4    l 2    nf 2}
-    cmfb_pair   {w 4    l 1    nf 1}
-    cmfb_mirror {w 2    l 2    nf 2}
-    cmfb_out    {w 2    l 2    nf 1}
+    cmfb_tail   {w 2    l 2    nf 1}
+    cmfb_pair   {w 4    l 1    nf 2}
+    cmfb_mirror {w 1    l 2    nf 1}
     rect_in     {w 1    l 0.25 nf 1}
     rect_ref    {w 2    l 0.25 nf 1}
     rect_cas    {w 3    l 1    nf 1}
     rect_sink   {w 3    l 2    nf 1}
-    r_degen     {w 0.35 l 3.56  legs 1}
-    r_sense     {w 0.35 l 19    legs 1}
-    r_ref       {w 0.35 l 35    legs 2}
-    r_refsense  {w 0.35 l 139.7 legs 7}
+    r_tail      {w 0.69 l 9.49   legs 1}
+    r_degen     {w 0.69 l 30.69}
+    r_sense     {w 0.69 l 24.33}
+    r_ref       {w 0.69 l 205.59 legs 15}
+    r_refsense  {w 0.69 l 329.61 legs 22}
 }
 
 proc size {name key} { return [dict get $::sizes $name $key] }
+proc finger_w {name} { return [expr {double([size $name w])/[size $name nf]}] }
 
 # GEOMETRY HELPERS
-# Coordinates are in um. Via pads are 0.32 um square, wires 0.32 um (m2) and 0.34 um (m3).
+# Coordinates are in um. Via pads are 0.32 um square, wires 0.32 um (m2), 0.34 um (m3) and 0.38 um (m4).
 proc um {value} { return [format "%.3fum" $value] }
 
 proc paint_box {layer x1 y1 x2 y2} {
@@ -52,6 +53,13 @@ proc via2 {x y} {
     square via2 $x $y 0.14
 }
 
+# m3 and m4 pads of a lone via3 are sized for the 0.24 um2 area rule
+proc via3 {x y} {
+    square metal3 $x $y 0.25
+    square metal4 $x $y 0.25
+    square via3 $x $y 0.16
+}
+
 proc m2h {y x1 x2} {
     paint_box metal2 [expr {min($x1,$x2)-0.16}] [expr {$y-0.16}] [expr {max($x1,$x2)+0.16}] [expr {$y+0.16}]
 }
@@ -64,11 +72,26 @@ proc m3v {x y1 y2} {
     paint_box metal3 [expr {$x-0.17}] [expr {min($y1,$y2)-0.17}] [expr {$x+0.17}] [expr {max($y1,$y2)+0.17}]
 }
 
+proc m4h {y x1 x2} {
+    paint_box metal4 [expr {min($x1,$x2)-0.19}] [expr {$y-0.19}] [expr {max($x1,$x2)+0.19}] [expr {$y+0.19}]
+}
+
+proc m4v {x y1 y2} {
+    paint_box metal4 [expr {$x-0.19}] [expr {min($y1,$y2)-0.19}] [expr {$x+0.19}] [expr {max($y1,$y2)+0.19}]
+}
+
 # m3 spine through a list of m2 points on one net, with a via2 at each
 proc spine {x ys} {
     set ys [lsort -real $ys]
     m3v $x [lindex $ys 0] [lindex $ys end]
     foreach y $ys { via2 $x $y }
+}
+
+# m4 run between two m3 points, with a via3 at each end
+proc bus {y x1 x2} {
+    m4h $y $x1 $x2
+    via3 $x1 $y
+    via3 $x2 $y
 }
 
 proc label_at {name layer x y} {
@@ -128,29 +151,42 @@ proc make_device {cell generator params} {
     set ::cell($cell,ends) [mag_rects $file xpolycontact]
     set ::cell($cell,end_metal) [llength [mag_rects $file viali]]
     set ring {}
-    foreach layer {psubdiffcont nsubdiffcont} {
+    foreach layer {psubdiff nsubdiff} {
         foreach r [mag_rects $file $layer] { lappend ring $r }
     }
     set ::cell($cell,ring) $ring
     set ::cell($cell,bounds) [bounds $ring]
 }
 
-# devices: how many of the group share the diffusion; dummies: extra end fingers
-# extra: further generator parameters
-proc mos {cell generator group {devices 1} {dummies 0} {extra {}}} {
-    set nf [size $group nf]
-    set fingers [expr {$devices*$nf + $dummies}]
-    set params [list w [expr {[size $group w]/double($nf)}] l [size $group l] nf $fingers {*}$extra]
-    make_device $cell $generator $params
+proc mos {cell generator group fingers {extra {}}} {
+    make_device $cell $generator [list w [finger_w $group] l [size $group l] nf $fingers {*}$extra]
+    set ::cell($cell,bare) [expr {[dict exists $extra viadrn] && [dict get $extra viadrn] == 0}]
 }
 
-proc resistor {cell group} {
+# Signal devices keep their stripes in local interconnect, with contacts only where a strap
+# lands, because full metal 1 stripes add about a third to the folding and output nodes
+set bare {viasrc 0 viadrn 0}
+
+# Extracted length of a single resistor drawn in a scratch cell
+proc extracted_length {cell} {
+    load $cell
+    extract all
+    ext2spice lvs
+    ext2spice -o $cell.spice
+    set handle [open $cell.spice]
+    regexp {l=([0-9.]+)} [read $handle] -> length
+    close $handle
+    file delete $cell.spice $cell.ext
+    return $length
+}
+
+proc resistor {cell group {extra {}}} {
     set width [size $group w]
     set legs [size $group legs]
     set total [size $group l]
     set generator [format "sky130_fd_pr__res_high_po_%s" [string map {. p} [format "%.2f" $width]]]
     if {$legs == 1} {
-        make_device $cell $generator [list w $width l $total nx 1 snake 0]
+        make_device $cell $generator [list w $width l $total nx 1 snake 0 {*}$extra]
         return
     }
     # A snake's extracted length is not legs x leg, because of its bends, so the leg is
@@ -160,18 +196,87 @@ proc resistor {cell group} {
     for {set trial 0} {$trial < 4} {incr trial} {
         set name ${cell}_trial$trial
         make_device $name $generator [list w $width l [format "%.2f" $leg] nx $legs snake 1]
-        load $name
-        extract all
-        ext2spice lvs
-        ext2spice -o $name.spice
-        set handle [open $name.spice]
-        regexp {l=([0-9.]+)} [read $handle] -> extracted
-        close $handle
-        file delete $name.spice $name.ext $name.mag
+        set extracted [extracted_length $name]
+        file delete $name.mag
         if {abs($total - $extracted) < 0.02} break
         set leg [expr {$leg + ($total - $extracted)/double($legs)}]
     }
-    make_device $cell $generator [list w $width l [format "%.2f" $leg] nx $legs snake 1]
+    make_device $cell $generator [list w $width l [format "%.2f" $leg] nx $legs snake 1 {*}$extra]
+}
+
+# DEGENERATION ROW
+# R1 and R2 (degeneration) and R3 (sense) are nested U shapes with their ends on top: R1 on
+# legs 1 and 6, R2 on 2 and 5, R3 on 3 and 4, so all three share one centroid. Legs 0 and 7
+# are straight dummies. Each U's bend sits one pitch above the one outside it.
+set ::res_end 2.16
+set ::res_space 0.48
+
+proc u_shape {width pitch left right bend top} {
+    set half [expr {$width/2.0}]
+    foreach leg [list $left $right] {
+        set x [expr {$leg*$pitch}]
+        paint_box ppolyres [expr {$x-$half}] [expr {$bend-$half}] [expr {$x+$half}] $top
+        paint_box xpolycontact [expr {$x-$half}] $top [expr {$x+$half}] [expr {$top+$::res_end}]
+    }
+    paint_box ppolyres [expr {$left*$pitch-$half}] [expr {$bend-$half}] [expr {$right*$pitch+$half}] [expr {$bend+$half}]
+}
+
+# Trim each U alone in a scratch cell; its extracted length moves by twice its top
+proc u_top {width pitch depth target} {
+    set left [expr {$depth + 1}]
+    set right [expr {6 - $depth}]
+    set bend [expr {$depth*$pitch}]
+    set span [expr {($right - $left)*$pitch}]
+    set top [expr {$bend + ($target - $span)/2.0 + 0.265}]
+    for {set trial 0} {$trial < 6} {incr trial} {
+        set top [expr {round($top/0.005)*0.005}]
+        set name u_trial
+        load $name -silent
+        box values 0 0 0 0
+        u_shape $width $pitch $left $right $bend $top
+        save $name
+        set extracted [extracted_length $name]
+        cellname delete $name
+        file delete $name.mag
+        if {abs($target - $extracted) < 0.02} break
+        set top [expr {$top + ($target - $extracted)/2.0}]
+    }
+    return $top
+}
+
+proc degeneration_row {cell} {
+    set width [size r_degen w]
+    set pitch [expr {$width + $::res_space}]
+    set half [expr {$width/2.0}]
+    set tops [list [u_top $width $pitch 0 [size r_degen l]] \
+                   [u_top $width $pitch 1 [size r_degen l]] \
+                   [u_top $width $pitch 2 [size r_sense l]]]
+    load $cell -silent
+    box values 0 0 0 0
+    foreach depth {0 1 2} {
+        u_shape $width $pitch [expr {$depth+1}] [expr {6-$depth}] [expr {$depth*$pitch}] [lindex $tops $depth]
+    }
+    set high [tcl::mathfunc::max {*}$tops]
+    foreach leg {0 7} {
+        set x [expr {$leg*$pitch}]
+        paint_box ppolyres [expr {$x-$half}] [expr {-$half}] [expr {$x+$half}] $high
+        paint_box xpolycontact [expr {$x-$half}] [expr {-$half-$::res_end}] [expr {$x+$half}] [expr {-$half}]
+        paint_box xpolycontact [expr {$x-$half}] $high [expr {$x+$half}] [expr {$high+$::res_end}]
+    }
+    save $cell
+
+    # end contact centres, by leg
+    set ::cell($cell,pitch) $pitch
+    foreach {leg depth} {1 0 6 0 2 1 5 1 3 2 4 2} {
+        set ::cell($cell,end,$leg) [list [expr {$leg*$pitch}] [expr {[lindex $tops $depth] + $::res_end/2.0}]]
+    }
+    foreach leg {0 7} {
+        set ::cell($cell,end,$leg) [list [expr {$leg*$pitch}] [expr {$high + $::res_end/2.0}]]
+        set ::cell($cell,foot,$leg) [list [expr {$leg*$pitch}] [expr {-$half - $::res_end/2.0}]]
+    }
+    set ::cell($cell,bounds) [list [expr {-$half}] [expr {-$half-$::res_end}] \
+        [expr {7*$pitch+$half}] [expr {$high+$::res_end}]]
+    set ::cell($cell,ring) {}
 }
 
 # INSTANCES
@@ -191,48 +296,6 @@ proc half_height {cell} {
     return [expr {($y2-$y1)/2.0}]
 }
 
-# Place cells left to right, centred on y, with gap um between guard rings
-proc row {cells x y gap} {
-    foreach cell $cells {
-        set x [expr {$x + [half_width $cell]}]
-        place $cell $x $y
-        set x [expr {$x + [half_width $cell] + $gap}]
-    }
-    return $x
-}
-
-# Terminal positions in the top cell
-proc stripe_x {cell index} {
-    lassign [lindex $::cell($cell,stripes) $index] x1 y1 x2 y2
-    return [expr {($x1+$x2)/2.0 + [lindex $::at($cell) 0]}]
-}
-
-proc stripe_count {cell} { return [llength $::cell($cell,stripes)] }
-
-# Tracks are measured from the middle of the diffusion contacts, which sit off centre
-# when a device has poly contacts on one side only
-proc track_y {cell offset} {
-    lassign [lindex $::cell($cell,stripes) 0] x1 y1 x2 y2
-    return [expr {[lindex $::at($cell) 1] + ($y1+$y2)/2.0 + $offset}]
-}
-
-proc gate_x {cell index} {
-    set pads $::cell($cell,top)
-    if {$pads eq ""} { set pads $::cell($cell,bottom) }
-    lassign [lindex $pads $index] x1 y1 x2 y2
-    return [expr {($x1+$x2)/2.0 + [lindex $::at($cell) 0]}]
-}
-
-# Via pads on poly contacts sit flush with the contact's inner metal edge, clear of the stripes
-proc gate_y {cell side} {
-    if {$side eq "top"} {
-        lassign [lindex $::cell($cell,top) 0] x1 y1 x2 y2
-        return [expr {$y1 + 0.13 + [lindex $::at($cell) 1]}]
-    }
-    lassign [lindex $::cell($cell,bottom) 0] x1 y1 x2 y2
-    return [expr {$y2 - 0.13 + [lindex $::at($cell) 1]}]
-}
-
 proc ring_edge {cell side} {
     lassign $::cell($cell,bounds) x1 y1 x2 y2
     lassign $::at($cell) x y
@@ -244,6 +307,52 @@ proc ring_edge {cell side} {
     }
 }
 
+proc centre_x {cell} { return [lindex $::at($cell) 0] }
+proc centre_y {cell} { return [lindex $::at($cell) 1] }
+
+# Neighbouring guard rings share one bar, so a group reads as one array. Contacts on a shared
+# bar come from one of the two cells only, because contacts may not overlap between subcells.
+set bar 0.17
+proc right_of {cell neighbour {gap -0.17}} {
+    place $cell [expr {[ring_edge $neighbour right] + $gap + [half_width $cell]}] [centre_y $neighbour]
+}
+
+proc below {cell neighbour x {gap -0.17}} {
+    place $cell $x [expr {[ring_edge $neighbour bottom] - $gap - [half_height $cell]}]
+}
+
+# TERMINALS
+proc stripe_x {cell index} {
+    lassign [lindex $::cell($cell,stripes) $index] x1 y1 x2 y2
+    return [expr {($x1+$x2)/2.0 + [centre_x $cell]}]
+}
+
+proc stripe_count {cell} { return [llength $::cell($cell,stripes)] }
+
+# Tracks are measured from the middle of the diffusion contacts, which sit off centre
+# when a device has poly contacts on one side only
+proc track_y {cell offset} {
+    lassign [lindex $::cell($cell,stripes) 0] x1 y1 x2 y2
+    return [expr {[centre_y $cell] + ($y1+$y2)/2.0 + $offset}]
+}
+
+proc pads {cell side} {
+    if {$side eq "top"} { return $::cell($cell,top) }
+    return $::cell($cell,bottom)
+}
+
+proc gate_x {cell side index} {
+    lassign [lindex [pads $cell $side] $index] x1 y1 x2 y2
+    return [expr {($x1+$x2)/2.0 + [centre_x $cell]}]
+}
+
+# Via pads on poly contacts sit flush with the contact's inner metal edge, clear of the stripes
+proc gate_y {cell side} {
+    lassign [lindex [pads $cell $side] 0] x1 y1 x2 y2
+    if {$side eq "top"} { return [expr {$y1 + 0.13 + [centre_y $cell]}] }
+    return [expr {$y2 - 0.13 + [centre_y $cell]}]
+}
+
 # Resistor end contact centre: index 0 is the lower end, 1 the upper, by y
 proc end_xy {cell index} {
     set ends [lsort -real -index 1 $::cell($cell,ends)]
@@ -252,8 +361,22 @@ proc end_xy {cell index} {
     return [list [expr {($x1+$x2)/2.0 + $x}] [expr {($y1+$y2)/2.0 + $y}] [expr {$y1 + $y}] [expr {$y2 + $y}]]
 }
 
+# Ends of a snake in the order the generator draws it, from its first leg to its last
+proc snake_end {cell which} {
+    set ends [lsort -real -index 0 $::cell($cell,ends)]
+    if {$which eq "first"} { set r [lindex $ends 0] } else { set r [lindex $ends end] }
+    lassign $r x1 y1 x2 y2
+    lassign $::at($cell) x y
+    return [list [expr {($x1+$x2)/2.0 + $x}] [expr {($y1+$y2)/2.0 + $y}]]
+}
+
 # ROUTING HELPERS
 # A snake resistor's end contacts carry no metal from the generator, so each end gets its own mcon
+proc contact_via {x y} {
+    square mcon $x $y 0.085
+    via1 $x $y
+}
+
 proc end_via {cell index} {
     lassign [end_xy $cell $index] x y
     if {!$::cell($cell,end_metal)} { square mcon $x $y 0.085 }
@@ -261,96 +384,108 @@ proc end_via {cell index} {
     return [list $x $y]
 }
 
-# Strap the listed stripes on an m2 track at offset from the cell centre
-proc strap {cell indices offset} {
-    return [strap_at $cell $indices [track_y $cell $offset]]
+# End of the degeneration row, as placed
+proc row_end {cell key leg} {
+    lassign $::cell($cell,$key,$leg) x y
+    return [list [expr {$x + [centre_x $cell]}] [expr {$y + [centre_y $cell]}]]
 }
 
-proc strap_at {cell indices y} {
+proc row_via {cell key leg} {
+    lassign [row_end $cell $key $leg] x y
+    contact_via $x $y
+    return [list $x $y]
+}
+
+# Strap the listed stripes on an m2 track, at an offset from the contacts' middle
+proc strap {cell indices offset {from {}} {to {}}} {
+    return [strap_at $cell $indices [track_y $cell $offset] $from $to]
+}
+
+proc strap_at {cell indices y {from {}} {to {}}} {
     set xs {}
     foreach i $indices {
         set x [stripe_x $cell $i]
-        via1 $x $y
+        stripe_via $cell $x $y
         lappend xs $x
     }
+    foreach x [list $from $to] { if {$x ne ""} { lappend xs $x } }
     set xs [lsort -real $xs]
     m2h $y [lindex $xs 0] [lindex $xs end]
     return $y
+}
+
+proc stripe_via {cell x y} {
+    if {[info exists ::cell($cell,bare)] && $::cell($cell,bare)} {
+        contact_via $x $y
+    } else {
+        via1 $x $y
+    }
 }
 
 # Join the listed gates on an m2 bar over their top or bottom poly contacts
-proc gates {cell indices side} {
+proc gates {cell indices side {from {}} {to {}}} {
     set y [gate_y $cell $side]
     set xs {}
     foreach i $indices {
-        set x [gate_x $cell $i]
+        set x [gate_x $cell $side $i]
         via1 $x $y
         lappend xs $x
     }
+    foreach x [list $from $to] { if {$x ne ""} { lappend xs $x } }
     set xs [lsort -real $xs]
     m2h $y [lindex $xs 0] [lindex $xs end]
     return $y
 }
 
-# Tie a guard ring through an mcon on its left or right bar, at height y
-proc ring_tap {cell side y} {
-    set bars [lsort -real -index 0 $::cell($cell,ring)]
-    if {$side eq "left"} { set bar [lindex $bars 0] } else { set bar [lindex $bars end] }
-    lassign $bar x1 y1 x2 y2
-    set x [expr {($x1+$x2)/2.0 + [lindex $::at($cell) 0]}]
-    paint_box locali [expr {$x-0.085}] [expr {$y-0.25}] [expr {$x+0.085}] [expr {$y+0.25}]
-    square mcon $x $y 0.085
-    via1 $x $y
-    return $x
+# Tie a poly contact to a diffusion stripe in metal 1 (diode loads and dummies)
+proc tie_gate {cell side finger stripe} {
+    lassign [lindex [pads $cell $side] $finger] px1 py1 px2 py2
+    lassign [lindex $::cell($cell,stripes) $stripe] sx1 sy1 sx2 sy2
+    lassign $::at($cell) x y
+    set sx [expr {($sx1+$sx2)/2.0}]
+    set my1 [expr {$py1 - 0.03}]
+    set my2 [expr {$py2 + 0.03}]
+    set bare [expr {[info exists ::cell($cell,bare)] && $::cell($cell,bare)}]
+    if {$side eq "top"} {
+        set from $sy2
+        if {$bare} { set from [expr {$sy2 - 0.17}]; square mcon [expr {$x+$sx}] [expr {$y+$sy2-0.085}] 0.085 }
+        paint_box metal1 [expr {$x+$sx-0.115}] [expr {$y+$from-0.06}] [expr {$x+$sx+0.115}] [expr {$y+$my2}]
+    } else {
+        set from $sy1
+        if {$bare} { set from [expr {$sy1 + 0.17}]; square mcon [expr {$x+$sx}] [expr {$y+$sy1+0.085}] 0.085 }
+        paint_box metal1 [expr {$x+$sx-0.115}] [expr {$y+$from+0.06}] [expr {$x+$sx+0.115}] [expr {$y+$my1}]
+    }
+    if {$sx < $px1} { set near [expr {$px1 - 0.06}] } else { set near [expr {$px2 + 0.06}] }
+    paint_box metal1 [expr {$x+$sx}] [expr {$y+$my1}] [expr {$x+$near}] [expr {$y+$my2}]
 }
 
-# DEVICES
-set nfet sky130_fd_pr__nfet_01v8
-set pfet sky130_fd_pr__pfet_01v8
-
-mos tail_sink $nfet tail_sink
-mos tail_cas $nfet tail_cas
-mos rect_sink $nfet rect_sink
-mos rect_cas $nfet rect_cas
-mos pair $nfet input 2 2
-# contacts on one side only, because an unused short-gate contact is under the metal 1 area rule
-mos rect_inp $nfet rect_in 1 0 {topc 0}
-mos rect_ref $nfet rect_ref 1 0 {topc 0}
-mos rect_inn $nfet rect_in 1 0 {topc 0}
-foreach name {load_a1 load_b1 load_b2 load_a2} {
-    make_device $name $nfet [list w [expr {[size load w]/[size load nf]}] l [size load l] nf 1]
+# Tie a guard ring through an mcon on one of its bars: left and right at height at, top and bottom at x = at
+proc ring_tap {cell side at} {
+    lassign $::cell($cell,bounds) x1 y1 x2 y2
+    lassign $::at($cell) x y
+    switch $side {
+        left   { set px [expr {$x + $x1 + 0.085}]; set py $at }
+        right  { set px [expr {$x + $x2 - 0.085}]; set py $at }
+        bottom { set px $at; set py [expr {$y + $y1 + 0.085}] }
+        top    { set px $at; set py [expr {$y + $y2 - 0.085}] }
+    }
+    if {$side eq "left" || $side eq "right"} {
+        paint_box locali [expr {$px-0.085}] [expr {$py-0.25}] [expr {$px+0.085}] [expr {$py+0.25}]
+    } else {
+        paint_box locali [expr {$px-0.25}] [expr {$py-0.085}] [expr {$px+0.25}] [expr {$py+0.085}]
+    }
+    square mcon $px $py 0.085
+    via1 $px $py
+    return [list $px $py]
 }
-mos cmfb_mirror $nfet cmfb_mirror
-mos replica $nfet replica
-resistor degen_n r_degen
-resistor degen_p r_degen
-resistor sense r_sense
-resistor ref r_ref
-resistor refsense r_refsense
-mos cascode_n $pfet cascode
-mos cascode_p $pfet cascode
-mos cmfb_pair_s $pfet cmfb_pair
-mos cmfb_pair_r $pfet cmfb_pair
-mos replica_top $pfet replica_top
-mos cmfb_tail $pfet cmfb_tail
-mos cmfb_out $pfet cmfb_out
-mos fold $pfet fold 2 2
 
 # Join two neighbouring guard rings by local interconnect across the gap, at height y
 proc bridge {left right y} {
-    set bars [lsort -real -index 0 $::cell($left,ring)]
-    lassign [lindex $bars end] x1 y1 x2 y2
-    set from [expr {($x1+$x2)/2.0 + [lindex $::at($left) 0]}]
-    set bars [lsort -real -index 0 $::cell($right,ring)]
-    lassign [lindex $bars 0] x1 y1 x2 y2
-    set to [expr {($x1+$x2)/2.0 + [lindex $::at($right) 0]}]
-    paint_box locali $from [expr {$y-0.15}] $to [expr {$y+0.15}]
+    paint_box locali [expr {[ring_edge $left right] - 0.17}] [expr {$y-0.15}] [expr {[ring_edge $right left] + 0.17}] [expr {$y+0.15}]
 }
 
-proc bridge_row {cells y} {
-    foreach left [lrange $cells 0 end-1] right [lrange $cells 1 end] {
-        bridge $left $right $y
-    }
+proc bridge_down {upper lower x} {
+    paint_box locali [expr {$x-0.15}] [expr {[ring_edge $lower top] - 0.17}] [expr {$x+0.15}] [expr {[ring_edge $upper bottom] + 0.17}]
 }
 
 proc stripes_where {cell test} {
@@ -361,52 +496,121 @@ proc stripes_where {cell test} {
     return $found
 }
 
-proc centre_x {cell} { return [lindex $::at($cell) 0] }
-proc centre_y {cell} { return [lindex $::at($cell) 1] }
+# Drain stripes of two interleaved devices, A B B A repeated; swap gives B A A B
+proc interleave {count {swap 0}} {
+    set order {}
+    for {set j 0} {$j < $count} {incr j} {
+        set a [expr {$j % 4 == 0 || $j % 4 == 3}]
+        if {$swap} { set a [expr {!$a}] }
+        lappend order [expr {$a ? "a" : "b"}]
+    }
+    return $order
+}
+
+# Fingers on either side of each listed drain stripe
+proc fingers_of {drains} {
+    set fingers {}
+    foreach d $drains { lappend fingers [expr {$d-1}] $d }
+    return [lsort -integer $fingers]
+}
+
+# DEVICES
+set nfet sky130_fd_pr__nfet_01v8
+set pfet sky130_fd_pr__pfet_01v8
+
+mos pair $nfet input [expr {2*[size input nf] + 2}] $bare
+mos fold_a $pfet fold [expr {2*[size fold nf]/[size fold rows] + 2}] $bare
+mos fold_b $pfet fold [expr {2*[size fold nf]/[size fold rows] + 2}] [list gtc 0 {*}$bare]
+foreach side {n p} { mos cascode_$side $pfet cascode [size cascode nf] [list gtc 0 {*}$bare] }
+# Each load side is two islands of two fingers around a drain, placed A B A B
+foreach island {1 2} {
+    mos load_n$island $nfet load 2 [list botc 0 grc 0 {*}$bare]
+    mos load_p$island $nfet load 2 [list topc 0 grc 0 {*}$bare]
+}
+mos tail_cas $nfet tail_cas [size tail_cas nf]
+set rows [size tail_sink rows]
+for {set row 1} {$row <= $rows} {incr row} {
+    if {$row < $rows} { set extra {gbc 0} } else { set extra {} }
+    mos tail_sink$row $nfet tail_sink [expr {[size tail_sink nf]/$rows}] $extra
+}
+# Below 0.26 um the generator alternates the poly contacts, one per finger, top then bottom
+mos rect_pair $nfet rect_in 2 {grc 0}
+mos rect_ref $nfet rect_ref 1 {topc 0}
+mos rect_cas $nfet rect_cas 1 {grc 0}
+mos rect_sink $nfet rect_sink 1
+if {[size replica_top w] != [size cmfb_tail w] || [size replica_top l] != [size cmfb_tail l]} {
+    error "replica_top and cmfb_tail share one diffusion and must be the same size"
+}
+mos cmfb_top $pfet replica_top 2
+mos cmfb_pair $pfet cmfb_pair [expr {2*[size cmfb_pair nf]}]
+mos cmfb_mirror $nfet cmfb_mirror 2
+mos replica $nfet replica 1
+resistor tail_res r_tail
+resistor refsense r_refsense {grc 0}
+resistor ref r_ref
+degeneration_row degen
 
 # PLACEMENT
 load kadlim_stage
 box values 0 0 0 0
 set gap 0.4
-set channel 4.0
+set well_gap 0.6
 
-proc row_height {cells} {
-    set height 0
-    foreach cell $cells { set height [expr {max($height, 2*[half_height $cell])}] }
-    return $height
-}
+place fold_b 0 0
+place fold_a 0 [expr {[centre_y fold_b] + 2*[half_height fold_b] - $bar}]
+place pair [expr {[ring_edge fold_b left] + [half_width pair]}] \
+    [expr {[ring_edge fold_b bottom] - $well_gap - [half_height pair]}]
 
-set row_a {tail_sink tail_cas rect_sink rect_cas}
-set row_b {pair rect_inp rect_ref rect_inn}
-set row_c {cmfb_mirror replica refsense ref sense degen_n degen_p load_a1 load_b1 load_b2 load_a2}
-set row_d {cmfb_pair_s cmfb_pair_r cascode_n cascode_p}
-set row_e {replica_top cmfb_tail cmfb_out fold}
+# loads A B A B, the cascodes above the middle of their own side
+set y_cascode [expr {[ring_edge fold_b bottom] + $bar - [half_height cascode_n]}]
+set y_load [expr {$y_cascode - [half_height cascode_n] - $well_gap - [half_height load_n1]}]
+place load_n1 [expr {[ring_edge pair right] + $gap + [half_width load_n1]}] $y_load
+right_of load_p1 load_n1
+right_of load_n2 load_p1
+right_of load_p2 load_n2
+place cascode_n [centre_x load_p1] $y_cascode
+place cascode_p [centre_x load_n2] $y_cascode
+right_of rect_pair load_p2
+right_of rect_ref rect_pair
 
-set y $channel
-foreach name {a b c d e} {
-    set cells [set row_$name]
-    set height [row_height $cells]
-    set row_y($name) [expr {$y + $height/2.0}]
-    set row_top($name) [expr {$y + $height}]
-    set y [expr {$y + $height + $channel}]
-}
+place tail_cas [expr {[ring_edge pair left] + [half_width tail_cas]}] \
+    [expr {[ring_edge pair bottom] - $gap - [half_height tail_cas]}]
+below tail_sink1 tail_cas [expr {[ring_edge pair left] + [half_width tail_sink1]}] $gap
+below tail_sink2 tail_sink1 [centre_x tail_sink1]
+below tail_sink3 tail_sink2 [centre_x tail_sink1]
+place tail_res [expr {[ring_edge tail_sink1 left] - $well_gap - [half_width tail_res]}] [centre_y tail_sink2]
 
-row $row_a 0 $row_y(a) $gap
-row $row_b [expr {[ring_edge tail_cas left] - 2.3}] $row_y(b) $gap
-row $row_c 0 $row_y(c) $gap
-row {cmfb_pair_s cmfb_pair_r} 0 $row_y(d) $gap
-row {cascode_n cascode_p} [expr {[ring_edge load_a1 left] + 0.5}] $row_y(d) $gap
-row $row_e 0 $row_y(e) $gap
+# degeneration row: its first resistor leg clears the cascode drop over load_n2 by one m3 pitch
+set pitch $::cell(degen,pitch)
+set degen_x [expr {[centre_x load_n2] + 0.86 - $pitch}]
+set degen_top [expr {[ring_edge load_n1 bottom] - 1.2}]
+lassign $::cell(degen,bounds) x1 y1 x2 y2
+place degen $degen_x [expr {$degen_top - $y2}]
 
-# Track heights in the channels between rows
-proc track {below index} { return [expr {$::row_top($below) + 0.8 + 0.6*$index}] }
-set left_edge -1.2
-set right_edge [expr {max([ring_edge load_a2 right], [ring_edge fold right]) + 1.2}]
-set vss_rail 1.0
-set vdd_rail [expr {$row_top(e) + 1.0}]
+place rect_cas [expr {max([ring_edge degen right] + $well_gap, [ring_edge rect_pair left]) + [half_width rect_cas]}] \
+    [expr {[ring_edge degen top] - $gap - [half_height rect_cas]}]
+right_of rect_sink rect_cas
+
+# CMFB beside the folding sources; its pair sits in a well of its own
+set nwell_space 1.27
+place cmfb_top [expr {[ring_edge fold_a right] + $gap + [half_width cmfb_top]}] [centre_y fold_a]
+place cmfb_pair [expr {[ring_edge fold_b right] + 0.18 + $nwell_space + 0.4 + [half_width cmfb_pair]}] \
+    [expr {[ring_edge cmfb_top bottom] - 0.18 - $nwell_space - 0.4 - [half_height cmfb_pair]}]
+place cmfb_mirror [expr {[ring_edge rect_ref right] + $gap + [half_width cmfb_mirror]}] $y_load
+right_of replica cmfb_mirror $gap
+
+# replica resistors in one row under the cell, their rings shared
+set strip_top [expr {min([ring_edge tail_sink3 bottom], [ring_edge degen bottom], [ring_edge tail_res bottom]) - $well_gap}]
+place refsense [expr {[ring_edge tail_res left] + [half_width refsense]}] [expr {$strip_top - [half_height refsense]}]
+place ref [expr {[ring_edge refsense right] - $bar + [half_width ref]}] [expr {$strip_top - [half_height ref]}]
+
+set left_edge [expr {[ring_edge tail_res left] - 1.0}]
+set right_edge [expr {max([ring_edge replica right], [ring_edge ref right]) + 1.8}]
+set vss_rail [expr {[ring_edge refsense bottom] - 0.8}]
+set vdd_rail [expr {[ring_edge fold_a top] + 0.6}]
 
 # WELLS
-# One n-well over each PMOS group, so the gaps between device wells are filled
+# One n-well over the folding sources, cascodes and the replica load, so no gap is left between them
 proc well_over {cells} {
     set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
     foreach cell $cells {
@@ -415,310 +619,316 @@ proc well_over {cells} {
         set y1 [expr {min($y1, [ring_edge $cell bottom])}]
         set y2 [expr {max($y2, [ring_edge $cell top])}]
     }
-    paint_box nwell [expr {$x1-0.2}] [expr {$y1-0.2}] [expr {$x2+0.2}] [expr {$y2+0.2}]
+    paint_box nwell [expr {$x1-0.18}] [expr {$y1-0.18}] [expr {$x2+0.18}] [expr {$y2+0.18}]
 }
-well_over $row_e
+well_over {fold_a fold_b}
 well_over {cascode_n cascode_p}
-well_over {cmfb_pair_s cmfb_pair_r}
+well_over {fold_a cmfb_top}
 
 # GUARD RINGS
-bridge_row $row_a $row_y(a)
-bridge_row $row_b $row_y(b)
-bridge_row $row_c $row_y(c)
-bridge_row {cmfb_pair_s cmfb_pair_r} $row_y(d)
-bridge_row {cascode_n cascode_p} $row_y(d)
-bridge_row $row_e $row_y(e)
+bridge pair load_n1 $y_load
+bridge rect_ref cmfb_mirror $y_load
+bridge cmfb_mirror replica $y_load
+bridge_down pair tail_cas [expr {[ring_edge pair left] + 1.0}]
+bridge_down tail_cas tail_sink1 [expr {[ring_edge pair left] + 1.0}]
+bridge fold_a cmfb_top [centre_y fold_a]
 
 # SUPPLY RAILS
 m2h $vss_rail $left_edge $right_edge
 m2h $vdd_rail $left_edge $right_edge
+foreach x {-12.0 -4.0 4.0 12.0} {
+    lassign [ring_tap fold_a top $x] px py
+    m2v $px $py $vdd_rail
+}
+lassign [ring_tap cmfb_top top [centre_x cmfb_top]] px py
+m2v $px $py $vdd_rail
 
-# TAIL AND RECTIFIER SINKS
-set vss_a [strap tail_sink [stripes_where tail_sink {%i % 2 == 0}] -0.75]
-strap rect_sink 0 -0.75
-m2h $vss_a $left_edge [stripe_x rect_sink 0]
-foreach device $row_a { ring_tap $device left $vss_a }
-ring_tap rect_cas right $vss_a
-set tailc [strap tail_sink [stripes_where tail_sink {%i % 2 == 1}] 0.25]
-strap tail_cas [stripes_where tail_cas {%i % 2 == 0}] 0.25
-m2h $tailc [stripe_x tail_sink 1] [stripe_x tail_cas 0]
-set tail_a [strap tail_cas [stripes_where tail_cas {%i % 2 == 1}] 0.75]
-set rtail [strap rect_sink 1 0.25]
-strap rect_cas 0 0.25
-m2h $rtail [stripe_x rect_sink 1] [stripe_x rect_cas 0]
-set src_a [strap rect_cas 1 0.75]
+# FOLDING SOURCES
+# Row a drains follow A B B A A B and row b the mirror image, so each side has its centroid in
+# the middle of the array. The outer finger of each row is a dummy tied to vdd.
+set fold_drains(a,n) {}; set fold_drains(a,p) {}
+set fold_drains(b,n) {}; set fold_drains(b,p) {}
+foreach row {a b} swap {0 1} {
+    set last [expr {[stripe_count fold_$row] - 1}]
+    set order [interleave [expr {($last - 2)/2}] $swap]
+    for {set j 0} {$j < [llength $order]} {incr j} {
+        if {[lindex $order $j] eq "a"} { set side n } else { set side p }
+        lappend fold_drains($row,$side) [expr {2*$j + 2}]
+    }
+    set fold_vdd($row) [stripes_where fold_$row {%i % 2 == 1 || %i == 0 || %i == $last}]
+    set fold_active($row) [fingers_of [concat $fold_drains($row,n) $fold_drains($row,p)]]
+}
+tie_gate fold_a top 0 0
+tie_gate fold_a top [expr {[stripe_count fold_a] - 2}] [expr {[stripe_count fold_a] - 1}]
+tie_gate fold_b bottom 0 0
+tie_gate fold_b bottom [expr {[stripe_count fold_b] - 2}] [expr {[stripe_count fold_b] - 1}]
 
-set vbn_track [track a 0]
-set vbnc_track [track a 1]
-set bar [gates tail_sink [stripes_where tail_sink {%i < 9}] top]
-spine [gate_x tail_sink 0] [list $bar $vbn_track]
-set bar [gates rect_sink 0 top]
-set stub [expr {[ring_edge rect_sink left] + 0.5}]
-m2h $bar $stub [gate_x rect_sink 0]
-spine $stub [list $bar $vbn_track]
-m2h $vbn_track [gate_x tail_sink 0] $stub
-label_at vbn metal2 [expr {[gate_x tail_sink 0] + 1.0}] $vbn_track
-set bar [gates tail_cas [stripes_where tail_cas {%i < 9}] top]
-spine [gate_x tail_cas 0] [list $bar $vbnc_track]
-set bar [gates rect_cas 0 top]
-spine [gate_x rect_cas 0] [list $bar $vbnc_track]
-m2h $vbnc_track [gate_x tail_cas 0] [gate_x rect_cas 0]
-label_at vbnc metal2 [expr {[gate_x tail_cas 0] + 1.0}] $vbnc_track
+# Drain straps reach over every spine that lands on them
+set fold_from [expr {[stripe_x pair 0] + 2.0}]
+set fold_to [stripe_x fold_b [expr {[stripe_count fold_b] - 3}]]
+# vdd runs between the two drain straps of each row, to keep foldn and foldp apart
+set foldp_a [strap fold_a $fold_drains(a,p) 0.62 $fold_from $fold_to]
+set vdd_a [strap fold_a $fold_vdd(a) 0]
+set foldn_a [strap fold_a $fold_drains(a,n) -0.62 $fold_from $fold_to]
+set foldp_b [strap fold_b $fold_drains(b,p) 0.62 $fold_from $fold_to]
+set vdd_b [strap fold_b $fold_vdd(b) 0]
+set foldn_b [strap fold_b $fold_drains(b,n) -0.62 $fold_from $fold_to]
+foreach x [list [expr {[ring_edge fold_b left] + 1.5}] [expr {[ring_edge fold_b right] - 1.5}]] {
+    spine $x [list $vdd_b $vdd_a $vdd_rail]
+}
+label_at foldn metal2 [expr {$fold_from + 1.0}] $foldn_b
+label_at foldp metal2 [expr {$fold_from + 1.0}] $foldp_b
+
+# vgp on the two inner contact rows, joined at the right end and carried on to the CMFB
+set vgp_x [gate_x fold_b top [lindex $fold_active(b) end]]
+set vgp_b [gates fold_b $fold_active(b) top]
+set vgp_a [gates fold_a $fold_active(a) bottom]
+m2v $vgp_x $vgp_b $vgp_a
 
 # INPUT PAIR
 # Stripes alternate tail and drain. Drains follow A B B A, so each side has its centroid in the
 # middle. The outer finger at each end is a dummy with drain, source and gate on the tail.
 set last [expr {[stripe_count pair] - 1}]
-set drains_n {}
-set drains_p {}
-for {set j 0} {2*$j + 2 < $last} {incr j} {
-    if {$j % 4 == 0 || $j % 4 == 3} { lappend drains_n [expr {2*$j + 2}] } else { lappend drains_p [expr {2*$j + 2}] }
+set order [interleave [expr {($last - 2)/2}]]
+set pair_n {}; set pair_p {}
+for {set j 0} {$j < [llength $order]} {incr j} {
+    if {[lindex $order $j] eq "a"} { lappend pair_n [expr {2*$j + 2}] } else { lappend pair_p [expr {2*$j + 2}] }
 }
 set tail_stripes [stripes_where pair {%i % 2 == 1 || %i == 0 || %i == $::last}]
-set tail_b [strap pair $tail_stripes -1.25]
-set foldn_b [strap pair $drains_n 0.25]
-set foldp_b [strap pair $drains_p 1.25]
-set fingers_n {}
-set fingers_p {}
-foreach d $drains_n { lappend fingers_n [expr {$d-1}] $d }
-foreach d $drains_p { lappend fingers_p [expr {$d-1}] $d }
-set inp_bar [gates pair $fingers_n top]
-set inn_bar [gates pair $fingers_p bottom]
-foreach dummy [list 0 [expr {$last - 1}]] {
-    set x [gate_x pair $dummy]
-    set y [gate_y pair top]
-    via1 $x $y
-    m2v $x $y $tail_b
-}
-set tail_x [stripe_x pair [expr {$last - 3}]]
-spine $tail_x [list $tail_a $tail_b]
-label_at inp metal2 [gate_x pair [lindex $fingers_n 0]] $inp_bar
-label_at inn metal2 [gate_x pair [lindex $fingers_p 0]] $inn_bar
-label_at foldn metal2 [stripe_x pair [lindex $drains_n 0]] $foldn_b
-label_at foldp metal2 [stripe_x pair [lindex $drains_p 0]] $foldp_b
-ring_tap pair left $row_y(b)
-m2h $row_y(b) $left_edge [ring_edge pair left]
-
-# RECTIFIER INPUTS
-set isum [strap rect_inp 0 0.25]
-strap_at rect_inn 0 $isum
-m2h $isum [stripe_x rect_inp 0] [stripe_x rect_inn 0]
-label_at isum metal2 [stripe_x rect_inp 0] $isum
-set src_b [strap rect_inp 1 -0.25]
-strap_at rect_ref 0 $src_b
-strap_at rect_inn 1 $src_b
-m2h $src_b [stripe_x rect_inp 1] [stripe_x rect_inn 1]
-set src_x [expr {([ring_edge rect_inp right] + [ring_edge rect_ref left])/2.0}]
-m2h $src_a [stripe_x rect_cas 1] $src_x
-spine $src_x [list $src_a $src_b]
-set vdd_b [strap_at rect_ref 1 [expr {$isum + 0.5}]]
-m2h $vdd_b [stripe_x rect_ref 1] $right_edge
-set outp_gate [gates rect_inp 0 bottom]
-set vcm_gate [gates rect_ref 0 bottom]
-set outn_gate [gates rect_inn 0 bottom]
-
-# LOADS
-# A (outn) and B (outp) in A B B A, each diode-connected through a shared gate bar
-set outn_bar [gate_y load_a1 top]
-foreach load {load_a1 load_a2} {
-    via1 [gate_x $load 0] $outn_bar
-    set drain [strap $load 0 0.25]
-    m2v [stripe_x $load 0] $drain $outn_bar
-}
-m2h $outn_bar [stripe_x load_a1 0] [gate_x load_a2 0]
-set outp_bar [gate_y load_b1 bottom]
-foreach load {load_b1 load_b2} {
-    via1 [gate_x $load 0] $outp_bar
-    set drain [strap $load 0 -0.25]
-    m2v [stripe_x $load 0] $drain $outp_bar
-}
-m2h $outp_bar [stripe_x load_b1 0] [gate_x load_b2 0]
-label_at outn metal2 [gate_x load_a1 0] $outn_bar
-label_at outp metal2 [gate_x load_b1 0] $outp_bar
-
-# Load sources rise on m3 to their degeneration resistors
-set loadn_track [expr {$row_y(c) + 3.5}]
-set loadp_track [expr {$row_y(c) + 4.1}]
-foreach load {load_a1 load_a2} {
-    set y [strap $load 1 0.25]
-    spine [stripe_x $load 1] [list $y $loadn_track]
-}
-foreach load {load_b1 load_b2} {
-    set y [strap $load 1 0.25]
-    spine [stripe_x $load 1] [list $y $loadp_track]
-}
-lassign [end_via degen_n 1] x y
-m2v $x $y $loadn_track
-m2h $loadn_track $x [stripe_x load_a2 1]
-lassign [end_via degen_p 1] x y
-spine $x [list $y $loadp_track]
-m2h $loadp_track $x [stripe_x load_b2 1]
-
-# Outputs to the rectifier gates
-set outp_x [gate_x rect_inp 0]
-spine $outp_x [list $outp_gate $outp_bar]
-set outn_x [stripe_x load_a2 0]
-m2h $outn_gate [gate_x rect_inn 0] $outn_x
-spine $outn_x [list $outn_gate [track_y load_a2 0.25]]
-
-# SENSE RESISTORS
-# degeneration ends meet at sense, which rises past the sense resistor to the CMFB pair
-set sense_track [track c 0]
-set senseref_track [track c 1]
-lassign [end_via degen_n 0] x_n y_n
-lassign [end_via degen_p 0] x_p y_p
-lassign [end_via sense 1] x_s y_s
-m2h $y_n $x_s $x_p
-spine $x_s [list $y_n $y_s $sense_track]
-
-set vss_c [track b 0]
-set vcm_track [track b 1]
-lassign [end_via sense 0] x y
-spine $x [list $y $vss_c]
-lassign [end_via refsense 0] x y
-spine $x [list $y $vss_c]
-m2h $vss_c $left_edge $x_s
-
-# Replica resistors: the two-leg snake has both ends at the bottom
-set ref_ends [lsort -real -index 0 $::cell(ref,ends)]
-lassign [lindex $ref_ends 0] x1 y1 x2 y2
-set rsource_x [expr {($x1+$x2)/2.0 + [centre_x ref]}]
-set ref_end_y [expr {($y1+$y2)/2.0 + [centre_y ref]}]
-set ref_end_top [expr {$y2 + [centre_y ref]}]
-lassign [lindex $ref_ends 1] x1 y1 x2 y2
-set senseref_x [expr {($x1+$x2)/2.0 + [centre_x ref]}]
-lassign [end_xy refsense 0] x y y1 y2
-set rsource_track [expr {max($ref_end_top, $y2) + 0.4}]
-square mcon $rsource_x $ref_end_y 0.085
-via1 $rsource_x $ref_end_y
-m2v $rsource_x $ref_end_y $rsource_track
-set y [strap replica 1 0.25]
-spine [stripe_x replica 1] [list $y $rsource_track]
-m2h $rsource_track [stripe_x replica 1] $rsource_x
-square mcon $senseref_x $ref_end_y 0.085
-via1 $senseref_x $ref_end_y
-spine $senseref_x [list $ref_end_y $senseref_track]
-lassign [end_via refsense 1] x y
-spine $x [list $y $senseref_track]
-m2h $senseref_track [gate_x cmfb_pair_r 0] $senseref_x
-m2h $sense_track [gate_x cmfb_pair_s 0] $x_s
-
-# REPLICA AND CMFB MIRROR
-set bar [gates replica 0 bottom]
-spine [gate_x replica 0] [list $vcm_track $bar]
-spine [gate_x rect_ref 0] [list $vcm_gate $vcm_track]
-m2h $vcm_track [gate_x replica 0] [gate_x rect_ref 0]
-label_at vcm metal2 [expr {[gate_x replica 0] + 1.0}] $vcm_track
-set rdrain_c [strap replica 0 0.25]
-
-set cmdiode_x [expr {[stripe_x cmfb_pair_s 0] - 0.95}]
-set mirror_bar [gates cmfb_mirror {0 1} top]
-m2h $mirror_bar $cmdiode_x [gate_x cmfb_mirror 1]
-set y [strap cmfb_mirror 0 0.25]
-m2v [stripe_x cmfb_mirror 0] $y $mirror_bar
-set vss_mirror [strap cmfb_mirror 1 -0.25]
-m2h $vss_mirror $left_edge [stripe_x cmfb_mirror 1]
-ring_tap cmfb_mirror left $vss_mirror
-set vgp_c [strap cmfb_mirror 2 0.25]
-
-# CMFB PAIR
-# M14 and M15 sit in their own well, tied to their common source
-set bar [gates cmfb_pair_s 0 bottom]
-spine [gate_x cmfb_pair_s 0] [list $sense_track $bar]
-set bar [gates cmfb_pair_r 0 bottom]
-spine [gate_x cmfb_pair_r 0] [list $senseref_track $bar]
-set ctail_d [strap cmfb_pair_s 1 0.75]
-strap_at cmfb_pair_r 1 $ctail_d
-set ctail_x [expr {[ring_edge cmfb_tail left] - 0.3}]
-ring_tap cmfb_pair_s left $ctail_d
-m2h $ctail_d [ring_edge cmfb_pair_s left] [expr {max($ctail_x, [stripe_x cmfb_pair_r 1])}]
-set y [strap cmfb_pair_s 0 -0.25]
-m2h $y $cmdiode_x [stripe_x cmfb_pair_s 0]
-spine $cmdiode_x [list $mirror_bar $y]
-set vss_d [strap cmfb_pair_r 0 -1.25]
-m2h $vss_d $left_edge [stripe_x cmfb_pair_r 0]
-
-spine $left_edge [list $vss_rail $vss_a $row_y(b) $vss_c $vss_mirror $vss_d]
+set tail_b [strap pair $tail_stripes -2.5]
+set foldn_pair [strap pair $pair_n 1.0]
+set foldp_pair [strap pair $pair_p 2.5]
+tie_gate pair top 0 0
+tie_gate pair top [expr {$last - 1}] $last
+set inp_bar [gates pair [fingers_of $pair_n] top]
+set inn_bar [gates pair [fingers_of $pair_p] bottom]
+label_at inp metal2 [gate_x pair top [lindex [fingers_of $pair_n] 0]] $inp_bar
+label_at inn metal2 [gate_x pair bottom [lindex [fingers_of $pair_p] 0]] $inn_bar
+spine [expr {[stripe_x pair [lindex $pair_n end]] - 0.6}] [list $foldn_pair $foldn_b $foldn_a]
+spine [expr {[stripe_x pair [lindex $pair_p 0]] + 0.6}] [list $foldp_pair $foldp_b $foldp_a]
 
 # CASCODES
-set x_fn [expr {([centre_x sense] + [centre_x degen_n])/2.0}]
-set x_fp [expr {([centre_x degen_n] + [centre_x degen_p])/2.0}]
-set foldn_d [strap cascode_n 0 -0.25]
-m2h $foldn_d $x_fn [stripe_x cascode_n 0]
-set foldp_d [strap cascode_p 0 0.25]
-m2h $foldp_d $x_fp [stripe_x cascode_p 0]
-set load_x [centre_x load_a1]
-set y [strap cascode_n 1 -0.75]
-set x [expr {$load_x + 3.0}]
-m2h $y [stripe_x cascode_n 1] $x
-spine $x [list $y $outn_bar]
-set y [strap cascode_p 1 0.75]
-set x [expr {$load_x + 7.0}]
-m2h $y [stripe_x cascode_p 1] $x
-spine $x [list $y $outp_bar]
-set bar [gates cascode_n 0 top]
-gates cascode_p 0 top
-m2h $bar [gate_x cascode_n 0] [gate_x cascode_p 0]
-label_at vbpc metal2 [gate_x cascode_n 0] $bar
-ring_tap cascode_p right $row_y(d)
-m2h $row_y(d) [ring_edge cascode_p right] $right_edge
-
-# FOLDING SOURCES AND CMFB OUTPUT
-set last [expr {[stripe_count fold] - 1}]
-set drains_n {}
-set drains_p {}
-for {set j 0} {2*$j + 2 < $last} {incr j} {
-    if {$j % 4 == 0 || $j % 4 == 3} { lappend drains_n [expr {2*$j + 2}] } else { lappend drains_p [expr {2*$j + 2}] }
+foreach side {n p} {
+    set device cascode_$side
+    set fold($side) [strap $device {0 2} 0.3]
+    set drain($side) [track_y $device -0.3]
+    stripe_via $device [stripe_x $device 1] $drain($side)
 }
-set vdd_stripes [stripes_where fold {%i % 2 == 1 || %i == 0 || %i == $::last}]
-set vdd_e [strap fold $vdd_stripes -0.75]
-set foldn_e [strap fold $drains_n -0.25]
-set foldp_e [strap fold $drains_p 0.25]
-set fingers {}
-foreach d [concat $drains_n $drains_p] { lappend fingers [expr {$d-1}] $d }
-set vgp_bar [gates fold [lsort -integer $fingers] top]
-foreach dummy [list 0 [expr {$last - 1}]] {
-    set x [gate_x fold $dummy]
-    set y [gate_y fold top]
-    via1 $x $y
-    m2v $x $y $vdd_e
+spine [stripe_x cascode_n 0] [list $fold(n) $foldn_b $foldn_a]
+spine [stripe_x cascode_p 2] [list $fold(p) $foldp_b $foldp_a]
+set vbpc_bar [gates cascode_n {0 1} top [gate_x cascode_p top 1]]
+gates cascode_p {0 1} top
+label_at vbpc metal2 [expr {[gate_x cascode_n top 0] + 1.0}] $vbpc_bar
+
+# LOADS
+# Each island is diode connected in metal 1; outn joins the A islands over their top contacts
+# and outp the B islands under their bottom contacts.
+foreach island {1 2} {
+    foreach finger {0 1} {
+        tie_gate load_n$island top $finger 1
+        tie_gate load_p$island bottom $finger 1
+    }
 }
-spine $x_fn [list $foldn_b $foldn_d $foldn_e]
-spine $x_fp [list $foldp_b $foldp_d $foldp_e]
+set outn_bar [expr {[centre_y load_n1] + 1.12}]
+set outp_bar [expr {[centre_y load_p1] - 1.12}]
+via1 [stripe_x load_n1 1] $outn_bar
+via1 [stripe_x load_n2 1] $outn_bar
+via1 [stripe_x load_p1 1] $outp_bar
+via1 [stripe_x load_p2 1] $outp_bar
 
-foreach device {replica_top cmfb_tail cmfb_out} { strap $device 1 -0.75 }
-m2h $vdd_e [ring_edge replica_top left] $right_edge
-ring_tap replica_top left $vdd_e
+set loadn [strap_at load_n1 {0 2} [expr {$y_load + 0.45}]]
+strap_at load_n2 {0 2} $loadn [stripe_x load_n1 2]
+set loadp [strap_at load_p1 {0 2} [expr {$y_load - 0.45}]]
+strap_at load_p2 {0 2} $loadp [stripe_x load_p1 2]
 
-set rdrain_track [track d 0]
-set vgp_track [track d 1]
-set y [strap replica_top 0 0.25]
-set bar [gates replica_top 0 top]
-m2v [stripe_x replica_top 0] $y $bar
-m2h $bar [stripe_x replica_top 0] [gate_x replica_top 0]
-spine [stripe_x replica_top 0] [list $rdrain_track $y]
-set bar [gates cmfb_tail {0 1} top]
-spine [gate_x cmfb_tail 1] [list $rdrain_track $bar]
-spine [stripe_x replica 0] [list $rdrain_c $rdrain_track]
-m2h $rdrain_track [stripe_x replica_top 0] [expr {max([gate_x cmfb_tail 1], [stripe_x replica 0])}]
+# outn drops in m2 from its cascode; outp drops in m3, because it crosses outn
+m2v [stripe_x cascode_n 1] $drain(n) $outn_bar
+spine [stripe_x cascode_p 1] [list $drain(p) $outp_bar]
 
-set ctail_e [strap cmfb_tail {0 2} 0.75]
-m2h $ctail_e $ctail_x [stripe_x cmfb_tail 0]
-spine $ctail_x [list $ctail_d $ctail_e]
+# RECTIFIER INPUTS
+# finger 1 has its contact on top and takes outn, finger 0 underneath takes outp
+set outn_pad [expr {[gate_y rect_pair top] + 0.05}]
+set outp_pad [expr {[gate_y rect_pair bottom] - 0.05}]
+via1 [gate_x rect_pair top 0] $outn_pad
+via1 [gate_x rect_pair bottom 0] $outp_pad
+m2v [gate_x rect_pair top 0] $outn_pad $outn_bar
+m2v [gate_x rect_pair bottom 0] $outp_pad $outp_bar
+m2h $outn_bar [stripe_x load_n1 1] [gate_x rect_pair top 0]
+m2h $outp_bar [stripe_x load_p1 1] [gate_x rect_pair bottom 0]
+label_at outn metal2 [stripe_x load_p1 1] $outn_bar
+label_at outp metal2 [stripe_x load_n2 1] $outp_bar
 
-set y [strap cmfb_out 0 0.25]
-set bar [gates cmfb_out 0 top]
-m2v [stripe_x cmfb_out 0] $y $bar
-m2h $bar [stripe_x cmfb_out 0] [gate_x cmfb_out 0]
-spine [stripe_x cmfb_out 0] [list $vgp_track $y]
-set fold_gate [gate_x fold 1]
-spine $fold_gate [list $vgp_track $vgp_bar]
-spine [stripe_x cmfb_mirror 2] [list $vgp_c $vgp_track]
-m2h $vgp_track [stripe_x cmfb_mirror 2] $fold_gate
+set isum [strap rect_pair {0 2} 0.25]
+label_at isum metal2 [stripe_x rect_pair 1] $isum
+set src [strap rect_pair 1 -0.25 [expr {[stripe_x rect_pair 0] - 0.1}]]
+strap_at rect_ref 0 $src [stripe_x rect_pair 1]
+set vdd_ref [strap rect_ref 1 0.9]
+set vcm_ref [gates rect_ref 0 bottom]
+
+# TAIL
+set tail_c [strap tail_cas [stripes_where tail_cas {%i % 2 == 1}] 0.5]
+set tailc_c [strap tail_cas [stripes_where tail_cas {%i % 2 == 0}] -0.5]
+spine [expr {[stripe_x tail_cas 1] + 0.7}] [list $tail_b $tail_c]
+set vbnc_bar [gates tail_cas [stripes_where tail_cas {%i < [size tail_cas nf]}] top]
+label_at vbnc metal2 [expr {[gate_x tail_cas top 0] + 1.0}] $vbnc_bar
+
+set tailc_list [list $tailc_c]
+set tailr_list {}
+set vbn_list {}
+for {set row 1} {$row <= $rows} {incr row} {
+    set device tail_sink$row
+    lappend tailc_list [strap $device [stripes_where $device {%i % 2 == 1}] 0.5]
+    if {$row == 1} { set reach [centre_x tail_res] } else { set reach {} }
+    lappend tailr_list [strap $device [stripes_where $device {%i % 2 == 0}] -0.5 $reach]
+    lappend vbn_list [gates $device [stripes_where $device {%i < [size tail_sink nf]/[size tail_sink rows]}] top]
+}
+spine [expr {[stripe_x tail_sink1 3] + 0.6}] $tailc_list
+spine [expr {[stripe_x tail_sink1 0] + 1.0}] $tailr_list
+set vbn_x [gate_x tail_sink1 top end]
+spine $vbn_x $vbn_list
+label_at vbn metal2 [expr {[gate_x tail_sink1 top 0] + 1.0}] [lindex $vbn_list 0]
+
+lassign [end_via tail_res 1] x y
+m2v $x $y [lindex $tailr_list 0]
+lassign [end_via tail_res 0] x y
+m2h $y $left_edge $x
+
+# DEGENERATION AND SENSE
+lassign [row_via degen end 1] x y
+spine $x [list $loadn $y]
+lassign [row_via degen end 2] x y
+spine $x [list $loadp $y]
+set sense_track [expr {[ring_edge degen top] + 0.5}]
+foreach leg {4 5 6} {
+    lassign [row_via degen end $leg] x y
+    m2v $x $y $sense_track
+}
+lassign [row_end degen end 4] x_sense y
+set vss_foot [lindex [row_end degen foot 0] 1]
+foreach leg {0 7} {
+    lassign [row_via degen end $leg] x y
+    row_via degen foot $leg
+    spine $x [list $y $vss_foot]
+}
+m2h $vss_foot [lindex [row_end degen foot 0] 0] [lindex [row_end degen foot 7] 0]
+lassign [row_via degen end 3] x y
+spine $x [list $y $vss_foot $vss_rail]
+
+# RECTIFIER TAIL
+set src_cas [strap rect_cas 0 -0.3 [stripe_x rect_pair 0]]
+spine [stripe_x rect_pair 0] [list $src $src_cas]
+set rtail [strap rect_cas 1 0.3]
+strap_at rect_sink 0 $rtail [stripe_x rect_cas 1]
+set vss_sink [strap rect_sink 1 -0.3]
+ring_tap rect_sink right $vss_sink
+spine [stripe_x rect_sink 1] [list $vss_sink $vss_rail]
+
+set vbnc_cas [gates rect_cas 0 top]
+set vbn_sink [gates rect_sink 0 top]
+set bus_y [expr {[ring_edge tail_cas bottom] - $gap/2.0}]
+set x [gate_x tail_cas top end]
+spine $x [list $vbnc_bar $bus_y]
+bus $bus_y $x [gate_x rect_cas top 0]
+spine [gate_x rect_cas top 0] [list $vbnc_cas $bus_y]
+set bus_y [expr {[ring_edge tail_sink1 bottom] + 0.6}]
+bus $bus_y $vbn_x [gate_x rect_sink top 0]
+spine [gate_x rect_sink top 0] [list $vbn_sink $bus_y]
+
+# CMFB PAIR
+# M14 (sense) on the outer fingers and M15 (senseref) on the inner ones, so each has its
+# centroid in the middle. The pair's well is tied to its common source.
+set ctail_p [strap cmfb_pair {1 3} 0 [stripe_x cmfb_top 0]]
+ring_tap cmfb_pair left $ctail_p
+set cmdiode_p [strap cmfb_pair {0 4} 0.6]
+set vgp_p [strap cmfb_pair 2 -0.6 [stripe_x cmfb_mirror 2]]
+set sense_bar [gates cmfb_pair {0 3} top]
+set senseref_bar [gates cmfb_pair {1 2} bottom]
+# sense climbs on m4, over the rectifier and CMFB spines
+set x [expr {[stripe_x rect_ref 0] - 0.6}]
+set x_land [expr {[gate_x cmfb_pair top 0] + 0.7}]
+m2h $sense_track $x_sense $x
+via2 $x $sense_track
+via3 $x $sense_track
+m4v $x $sense_track $sense_bar
+m4h $sense_bar $x $x_land
+via3 $x_land $sense_bar
+via2 $x_land $sense_bar
+spine [stripe_x cmfb_pair 2] [list $vgp_p $vgp_b]
+m2h $vgp_b $vgp_x [stripe_x cmfb_pair 2]
+
+# CMFB MIRROR
+tie_gate cmfb_mirror top 0 0
+tie_gate cmfb_mirror top 1 0
+paint_box metal1 [gate_x cmfb_mirror top 0] [expr {[gate_y cmfb_mirror top] - 0.1}] \
+    [gate_x cmfb_mirror top 1] [expr {[gate_y cmfb_mirror top] + 0.1}]
+set x [stripe_x cmfb_pair 4]
+set y [gate_y cmfb_mirror top]
+via1 $x $y
+spine $x [list $cmdiode_p $y]
+set vgp_m [strap cmfb_mirror 2 0]
+spine [stripe_x cmfb_mirror 2] [list $vgp_p $vgp_m]
+set vss_m [strap cmfb_mirror 1 -0.2]
+spine [stripe_x cmfb_mirror 1] [list $vss_m $vss_rail]
+
+# REPLICA LOAD AND CMFB TAIL
+# M12 (diode) and M13 (tail source) share the vdd stripe and one gate line
+tie_gate cmfb_top top 1 2
+paint_box metal1 [gate_x cmfb_top top 0] [expr {[gate_y cmfb_top top] - 0.1}] \
+    [gate_x cmfb_top top 1] [expr {[gate_y cmfb_top top] + 0.1}]
+set vdd_top [strap cmfb_top 1 0.6]
+spine [stripe_x cmfb_top 1] [list $vdd_top $vdd_rail]
+set ctail_t [strap cmfb_top 0 -0.6]
+spine [stripe_x cmfb_top 0] [list $ctail_t $ctail_p]
+set rdrain_t [gate_y cmfb_top top]
+via1 [stripe_x cmfb_top 2] $rdrain_t
+set rdrain_r [strap replica 0 0.3]
+m2h $rdrain_t [stripe_x cmfb_top 2] [stripe_x replica 0]
+spine [stripe_x replica 0] [list $rdrain_r $rdrain_t]
+
+set rsource_r [strap replica 1 -0.3]
+set vcm_r [gates replica 0 bottom]
+set vcm_track [expr {[ring_edge replica bottom] - 0.5}]
+m2v [gate_x rect_ref bottom 0] $vcm_ref $vcm_track
+m2v [gate_x replica bottom 0] $vcm_r $vcm_track
+m2h $vcm_track [gate_x rect_ref bottom 0] [gate_x replica bottom 0]
+label_at vcm metal2 [expr {[gate_x rect_ref bottom 0] + 1.0}] $vcm_track
+
+# REPLICA RESISTORS
+# refsense runs from vss to senseref, ref from senseref to rsource
+lassign [snake_end refsense first] x y
+contact_via $x $y
+m2v $x $y $vss_rail
+lassign [snake_end refsense last] x_a y_a
+contact_via $x_a $y_a
+lassign [snake_end ref first] x_b y_b
+contact_via $x_b $y_b
+set senseref_track [expr {$vss_rail + 0.6}]
+m2v $x_a $y_a $senseref_track
+m2v $x_b $y_b $senseref_track
+set senseref_x [expr {$right_edge - 0.5}]
+m2h $senseref_track $x_a $senseref_x
+spine $senseref_x [list $senseref_track $senseref_bar]
+m2h $senseref_bar [gate_x cmfb_pair bottom 1] $senseref_x
+lassign [snake_end ref last] x y
+contact_via $x $y
+set rsource_x [expr {$right_edge - 1.2}]
+m2h $y $x $rsource_x
+spine $rsource_x [list $y $rsource_r]
+m2h $rsource_r [stripe_x replica 1] $rsource_x
 
 # SUPPLY TIES
-spine $right_edge [list $vdd_b $row_y(d) $vdd_e $vdd_rail]
-spine [stripe_x replica_top 1] [list $vdd_e $vdd_rail]
+lassign [ring_tap pair left [centre_y pair]] x y_pair
+m2h $y_pair $left_edge $x
+lassign [ring_tap tail_res left [centre_y tail_res]] x y_res
+m2h $y_res $left_edge $x
+lassign [end_xy tail_res 0] x y_foot
+spine $left_edge [list $vss_rail $y_foot $y_res $y_pair]
+lassign [snake_end refsense first] x y
+lassign [ring_tap refsense bottom [expr {$x + 1.0}]] x y
+m2v $x $y $vss_rail
+m2h $vss_m [stripe_x cmfb_mirror 1] [ring_edge cmfb_mirror left]
+ring_tap cmfb_mirror left $vss_m
+spine [stripe_x rect_ref 1] [list $vdd_ref $vdd_rail]
 label_at vdd metal2 [expr {$left_edge + 1.0}] $vdd_rail
 label_at vss metal2 [expr {$left_edge + 1.0}] $vss_rail
 
