@@ -8,8 +8,9 @@ Xn2 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=9.16
 Xtie iref vbn vss sky130_fd_pr__res_high_po w=1 l=1
 
 * PMOS MASTER
-Xn4 pbias vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xp1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* two fingers at 2 uA, the unit density of every copy, for closer matching to the vcm copy
+Xn4 pbias vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+Xp1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 
 * NMOS CASCODE GATE
 * long narrow diode, so vbnc sits about 0.3 V above a cascode's gate-source voltage
@@ -17,9 +18,10 @@ Xp2 vbnc pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 p
 Xn5 vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * PMOS CASCODE GATE
-* the top device runs in triode and leaves 0.3 V for the folding sources
-Xp3 pstack vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xp4 vbpc vbpc pstack vdd sky130_fd_pr__pfet_01v8 w=0.57 l=0.5 ad=0.17 as=0.17 pd=1.72 ps=1.72
+* The top device runs in triode and sets the folding sources' drop, 0.16 V at ss_cold and 0.28 V
+* at ss_hot. It is sized for ss_hot, where the cascodes have the least room.
+Xp3 pstack vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=2.75 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xp4 vbpc vbpc pstack vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xn6 vbpc vbnc nc vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xn7 nc vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

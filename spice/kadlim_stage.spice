@@ -13,17 +13,19 @@ Xm4 tailc vbn tailr vss sky130_fd_pr__nfet_01v8 w=54 l=2 nf=27 ad=15.66 as=15.66
 Xrt tailr vss vss sky130_fd_pr__res_high_po w=0.69 l=9.49
 
 * FOLDING SOURCES AND CASCODES
-* 10.9 uA each against an 8.9 uA tail at tt, at least 1.17 times the tail at every corner
+* 10.9 uA each against an 8.9 uA tail at tt, at least 1.18 times the tail at every corner
 Xm5 foldn vgp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=12 ad=6.96 as=6.96 pd=54.96 ps=54.96
 Xm6 foldp vgp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=12 ad=6.96 as=6.96 pd=54.96 ps=54.96
-* short, because their drains load the outputs
-Xm7 outn vbpc foldn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xm8 outp vbpc foldp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Short, because their drains load the outputs, and wide, so Vdsat is about 95 mV at ss_hot.
+* A full-swing output at ss_hot sits only about 140 mV under its folding node.
+Xm7 outn vbpc foldn vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+Xm8 outp vbpc foldp vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * DEGENERATED DIODE LOADS
-* moderate inversion at 6.5 uA, so gm1/gm4 stays near 1.1 at every corner
-Xm9 outn outn loadn vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
-Xm10 outp outp loadp vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
+* moderate inversion at 6.5 uA, so gm1/gm4 stays near 1.1 at every corner. L=1.5 at the old
+* W/L takes the gate area on each output from 16 um2 to 9 um2.
+Xm9 outn outn loadn vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 nf=4 ad=1.74 as=1.74 pd=14.32 ps=14.32
+Xm10 outp outp loadp vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 nf=4 ad=1.74 as=1.74 pd=14.32 ps=14.32
 * 15 kOhm each, split to a common sense node that sits at virtual ground for the difference
 Xr1 loadn sense vss sky130_fd_pr__res_high_po w=0.69 l=30.69
 Xr2 loadp sense vss sky130_fd_pr__res_high_po w=0.69 l=30.69
