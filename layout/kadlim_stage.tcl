@@ -1,12 +1,14 @@
 # DEVICE SIZES
-# Total width in um, length in um, fingers. Mirrors spice/kadlim_stage.spice and spice/kadlim_rect.spice.
+# Total width in um, length in um and drawn fingers. Widths and lengths mirror
+# spice/kadlim_stage.spice and spice/kadlim_rect.spice. The input pair, folding sources and
+# cascodes are drawn in fewer, wider fingers than the netlist's nf, to shorten the folding nodes.
 set sizes {
     input       {w 40   l 0.5  nf 4}
     tail_cas    {w 18   l 1    nf 9}
     tail_sink   {w 54   l 2    nf 27 rows 3}
-    fold        {w 24   l 2    nf 12 rows 2}
-    cascode     {w 4    l 0.5  nf 2}
-    load        {w 8    l 2    nf 4}
+    fold        {w 24   l 2    nf 4}
+    cascode     {w 24   l 0.5  nf 4}
+    load        {w 6    l 1.5  nf 4}
     replica     {w 2    l 3.25 nf 1}
     replica_top {w 2    l 2    nf 1}
     cmfb_tail   {w 2    l 2    nf 1}
@@ -519,9 +521,9 @@ set nfet sky130_fd_pr__nfet_01v8
 set pfet sky130_fd_pr__pfet_01v8
 
 mos pair $nfet input [expr {2*[size input nf] + 2}] $bare
-mos fold_a $pfet fold [expr {2*[size fold nf]/[size fold rows] + 2}] $bare
-mos fold_b $pfet fold [expr {2*[size fold nf]/[size fold rows] + 2}] [list gtc 0 {*}$bare]
-foreach side {n p} { mos cascode_$side $pfet cascode [size cascode nf] [list gtc 0 {*}$bare] }
+mos fold $pfet fold [expr {2*[size fold nf] + 2}] $bare
+mos cascode_n $pfet cascode [size cascode nf] [list gtc 0 grc 0 {*}$bare]
+mos cascode_p $pfet cascode [size cascode nf] [list gtc 0 {*}$bare]
 # Each load side is two islands of two fingers around a drain, placed A B A B
 foreach island {1 2} {
     mos load_n$island $nfet load 2 [list botc 0 grc 0 {*}$bare]
@@ -556,20 +558,19 @@ box values 0 0 0 0
 set gap 0.4
 set well_gap 0.6
 
-place fold_b 0 0
-place fold_a 0 [expr {[centre_y fold_b] + 2*[half_height fold_b] - $bar}]
-place pair [expr {[ring_edge fold_b left] + [half_width pair]}] \
-    [expr {[ring_edge fold_b bottom] - $well_gap - [half_height pair]}]
+place fold 0 0
+place pair [expr {[ring_edge fold left] + [half_width pair]}] \
+    [expr {[ring_edge fold bottom] - $well_gap - [half_height pair]}]
 
 # loads A B A B, the cascodes above the middle of their own side
-set y_cascode [expr {[ring_edge fold_b bottom] + $bar - [half_height cascode_n]}]
+set y_cascode [expr {[ring_edge fold bottom] + $bar - [half_height cascode_n]}]
 set y_load [expr {$y_cascode - [half_height cascode_n] - $well_gap - [half_height load_n1]}]
 place load_n1 [expr {[ring_edge pair right] + $gap + [half_width load_n1]}] $y_load
 right_of load_p1 load_n1
 right_of load_n2 load_p1
 right_of load_p2 load_n2
 place cascode_n [centre_x load_p1] $y_cascode
-place cascode_p [centre_x load_n2] $y_cascode
+right_of cascode_p cascode_n
 right_of rect_pair load_p2
 right_of rect_ref rect_pair
 
@@ -580,9 +581,10 @@ below tail_sink2 tail_sink1 [centre_x tail_sink1]
 below tail_sink3 tail_sink2 [centre_x tail_sink1]
 place tail_res [expr {[ring_edge tail_sink1 left] - $well_gap - [half_width tail_res]}] [centre_y tail_sink2]
 
-# degeneration row: its first resistor leg clears the cascode drop over load_n2 by one m3 pitch
+# degeneration row: its first resistor leg clears the cascode drop by one m3 pitch, and its
+# dummy clears the tail sink by the resistor-to-diffusion space
 set pitch $::cell(degen,pitch)
-set degen_x [expr {[centre_x load_n2] + 0.86 - $pitch}]
+set degen_x [expr {max([centre_x cascode_p] + 0.86 - $pitch, [ring_edge tail_sink1 right] + 0.6 + [size r_degen w]/2.0)}]
 set degen_top [expr {[ring_edge load_n1 bottom] - 1.2}]
 lassign $::cell(degen,bounds) x1 y1 x2 y2
 place degen $degen_x [expr {$degen_top - $y2}]
@@ -593,8 +595,8 @@ right_of rect_sink rect_cas
 
 # CMFB beside the folding sources; its pair sits in a well of its own
 set nwell_space 1.27
-place cmfb_top [expr {[ring_edge fold_a right] + $gap + [half_width cmfb_top]}] [centre_y fold_a]
-place cmfb_pair [expr {[ring_edge fold_b right] + 0.18 + $nwell_space + 0.4 + [half_width cmfb_pair]}] \
+place cmfb_top [expr {[ring_edge fold right] + $gap + [half_width cmfb_top]}] [centre_y fold]
+place cmfb_pair [expr {max([ring_edge fold right], [ring_edge cascode_p right]) + 0.18 + $nwell_space + 0.4 + [half_width cmfb_pair]}] \
     [expr {[ring_edge cmfb_top bottom] - 0.18 - $nwell_space - 0.4 - [half_height cmfb_pair]}]
 place cmfb_mirror [expr {[ring_edge rect_ref right] + $gap + [half_width cmfb_mirror]}] $y_load
 right_of replica cmfb_mirror $gap
@@ -607,7 +609,7 @@ place ref [expr {[ring_edge refsense right] - $bar + [half_width ref]}] [expr {$
 set left_edge [expr {[ring_edge tail_res left] - 1.0}]
 set right_edge [expr {max([ring_edge replica right], [ring_edge ref right]) + 1.8}]
 set vss_rail [expr {[ring_edge refsense bottom] - 0.8}]
-set vdd_rail [expr {[ring_edge fold_a top] + 0.6}]
+set vdd_rail [expr {[ring_edge fold top] + 0.6}]
 
 # WELLS
 # One n-well over the folding sources, cascodes and the replica load, so no gap is left between them
@@ -621,9 +623,9 @@ proc well_over {cells} {
     }
     paint_box nwell [expr {$x1-0.18}] [expr {$y1-0.18}] [expr {$x2+0.18}] [expr {$y2+0.18}]
 }
-well_over {fold_a fold_b}
 well_over {cascode_n cascode_p}
-well_over {fold_a cmfb_top}
+paint_box nwell [ring_edge fold right] [expr {[ring_edge cmfb_top bottom] - 0.18}] \
+    [ring_edge cmfb_top left] [expr {[ring_edge cmfb_top top] + 0.18}]
 
 # GUARD RINGS
 bridge pair load_n1 $y_load
@@ -631,59 +633,15 @@ bridge rect_ref cmfb_mirror $y_load
 bridge cmfb_mirror replica $y_load
 bridge_down pair tail_cas [expr {[ring_edge pair left] + 1.0}]
 bridge_down tail_cas tail_sink1 [expr {[ring_edge pair left] + 1.0}]
-bridge fold_a cmfb_top [centre_y fold_a]
+bridge fold cmfb_top [centre_y fold]
 
 # SUPPLY RAILS
 m2h $vss_rail $left_edge $right_edge
 m2h $vdd_rail $left_edge $right_edge
-foreach x {-12.0 -4.0 4.0 12.0} {
-    lassign [ring_tap fold_a top $x] px py
+foreach x [list [expr {[ring_edge fold left] + 2.0}] [centre_x fold] [expr {[ring_edge fold right] - 2.0}]] {
+    lassign [ring_tap fold top $x] px py
     m2v $px $py $vdd_rail
 }
-lassign [ring_tap cmfb_top top [centre_x cmfb_top]] px py
-m2v $px $py $vdd_rail
-
-# FOLDING SOURCES
-# Row a drains follow A B B A A B and row b the mirror image, so each side has its centroid in
-# the middle of the array. The outer finger of each row is a dummy tied to vdd.
-set fold_drains(a,n) {}; set fold_drains(a,p) {}
-set fold_drains(b,n) {}; set fold_drains(b,p) {}
-foreach row {a b} swap {0 1} {
-    set last [expr {[stripe_count fold_$row] - 1}]
-    set order [interleave [expr {($last - 2)/2}] $swap]
-    for {set j 0} {$j < [llength $order]} {incr j} {
-        if {[lindex $order $j] eq "a"} { set side n } else { set side p }
-        lappend fold_drains($row,$side) [expr {2*$j + 2}]
-    }
-    set fold_vdd($row) [stripes_where fold_$row {%i % 2 == 1 || %i == 0 || %i == $last}]
-    set fold_active($row) [fingers_of [concat $fold_drains($row,n) $fold_drains($row,p)]]
-}
-tie_gate fold_a top 0 0
-tie_gate fold_a top [expr {[stripe_count fold_a] - 2}] [expr {[stripe_count fold_a] - 1}]
-tie_gate fold_b bottom 0 0
-tie_gate fold_b bottom [expr {[stripe_count fold_b] - 2}] [expr {[stripe_count fold_b] - 1}]
-
-# Drain straps reach over every spine that lands on them
-set fold_from [expr {[stripe_x pair 0] + 2.0}]
-set fold_to [stripe_x fold_b [expr {[stripe_count fold_b] - 3}]]
-# vdd runs between the two drain straps of each row, to keep foldn and foldp apart
-set foldp_a [strap fold_a $fold_drains(a,p) 0.62 $fold_from $fold_to]
-set vdd_a [strap fold_a $fold_vdd(a) 0]
-set foldn_a [strap fold_a $fold_drains(a,n) -0.62 $fold_from $fold_to]
-set foldp_b [strap fold_b $fold_drains(b,p) 0.62 $fold_from $fold_to]
-set vdd_b [strap fold_b $fold_vdd(b) 0]
-set foldn_b [strap fold_b $fold_drains(b,n) -0.62 $fold_from $fold_to]
-foreach x [list [expr {[ring_edge fold_b left] + 1.5}] [expr {[ring_edge fold_b right] - 1.5}]] {
-    spine $x [list $vdd_b $vdd_a $vdd_rail]
-}
-label_at foldn metal2 [expr {$fold_from + 1.0}] $foldn_b
-label_at foldp metal2 [expr {$fold_from + 1.0}] $foldp_b
-
-# vgp on the two inner contact rows, joined at the right end and carried on to the CMFB
-set vgp_x [gate_x fold_b top [lindex $fold_active(b) end]]
-set vgp_b [gates fold_b $fold_active(b) top]
-set vgp_a [gates fold_a $fold_active(a) bottom]
-m2v $vgp_x $vgp_b $vgp_a
 
 # INPUT PAIR
 # Stripes alternate tail and drain. Drains follow A B B A, so each side has its centroid in the
@@ -704,20 +662,53 @@ set inp_bar [gates pair [fingers_of $pair_n] top]
 set inn_bar [gates pair [fingers_of $pair_p] bottom]
 label_at inp metal2 [gate_x pair top [lindex [fingers_of $pair_n] 0]] $inp_bar
 label_at inn metal2 [gate_x pair bottom [lindex [fingers_of $pair_p] 0]] $inn_bar
-spine [expr {[stripe_x pair [lindex $pair_n end]] - 0.6}] [list $foldn_pair $foldn_b $foldn_a]
-spine [expr {[stripe_x pair [lindex $pair_p 0]] + 0.6}] [list $foldp_pair $foldp_b $foldp_a]
+
+# FOLDING SOURCES
+# Drains follow A B B A, so each side has its centroid in the middle of the row. The outer
+# finger at each end is a dummy tied to vdd.
+set last [expr {[stripe_count fold] - 1}]
+set order [interleave [expr {($last - 2)/2}]]
+set fold_n {}; set fold_p {}
+for {set j 0} {$j < [llength $order]} {incr j} {
+    if {[lindex $order $j] eq "a"} { lappend fold_n [expr {2*$j + 2}] } else { lappend fold_p [expr {2*$j + 2}] }
+}
+set fold_vdd [stripes_where fold {%i % 2 == 1 || %i == 0 || %i == $::last}]
+set fold_active [fingers_of [concat $fold_n $fold_p]]
+tie_gate fold bottom 0 0
+tie_gate fold bottom [expr {$last - 1}] $last
+
+# Drain straps reach over every spine that lands on them; vdd runs between them
+set spine_fn [expr {[stripe_x pair [lindex $pair_n end]] - 0.6}]
+set spine_fp [expr {[stripe_x pair [lindex $pair_p 0]] + 0.6}]
+set spine_cn [stripe_x cascode_n 0]
+set spine_cp [stripe_x cascode_p end]
+set foldp_f [strap fold $fold_p 1.5 $spine_fp $spine_cp]
+set vdd_f [strap fold $fold_vdd 0]
+set foldn_f [strap fold $fold_n -1.5 $spine_fn $spine_cn]
+foreach x [list [stripe_x fold 0] [stripe_x fold end]] {
+    spine $x [list $vdd_f $vdd_rail]
+}
+label_at foldn metal2 [expr {[stripe_x fold [lindex $fold_n 0]] + 0.6}] $foldn_f
+label_at foldp metal2 [expr {[stripe_x fold [lindex $fold_p 0]] + 0.6}] $foldp_f
+
+# vgp on the top contacts, carried on to the CMFB
+set vgp_x [gate_x fold top [lindex $fold_active end]]
+set vgp_b [gates fold $fold_active top]
 
 # CASCODES
+spine $spine_fn [list $foldn_pair $foldn_f]
+spine $spine_fp [list $foldp_pair $foldp_f]
+set cascode_sources [stripes_where cascode_n {%i % 2 == 0}]
+set cascode_drains [stripes_where cascode_n {%i % 2 == 1}]
+set cascode_gates [stripes_where cascode_n {%i < [size cascode nf]}]
 foreach side {n p} {
-    set device cascode_$side
-    set fold($side) [strap $device {0 2} 0.3]
-    set drain($side) [track_y $device -0.3]
-    stripe_via $device [stripe_x $device 1] $drain($side)
+    set fold($side) [strap cascode_$side $cascode_sources 1.5]
+    set drain($side) [strap cascode_$side $cascode_drains -1.5 [centre_x cascode_$side]]
 }
-spine [stripe_x cascode_n 0] [list $fold(n) $foldn_b $foldn_a]
-spine [stripe_x cascode_p 2] [list $fold(p) $foldp_b $foldp_a]
-set vbpc_bar [gates cascode_n {0 1} top [gate_x cascode_p top 1]]
-gates cascode_p {0 1} top
+spine $spine_cn [list $fold(n) $foldn_f]
+spine $spine_cp [list $fold(p) $foldp_f]
+set vbpc_bar [gates cascode_n $cascode_gates top [gate_x cascode_p top end]]
+gates cascode_p $cascode_gates top
 label_at vbpc metal2 [expr {[gate_x cascode_n top 0] + 1.0}] $vbpc_bar
 
 # LOADS
@@ -729,21 +720,25 @@ foreach island {1 2} {
         tie_gate load_p$island bottom $finger 1
     }
 }
-set outn_bar [expr {[centre_y load_n1] + 1.12}]
-set outp_bar [expr {[centre_y load_p1] - 1.12}]
+lassign [lindex [pads load_n1 top] 0] x1 y1 x2 y2
+set outn_bar [expr {[centre_y load_n1] + ($y1+$y2)/2.0}]
+lassign [lindex [pads load_p1 bottom] 0] x1 y1 x2 y2
+set outp_bar [expr {[centre_y load_p1] + ($y1+$y2)/2.0}]
+lassign [lindex $::cell(load_n1,stripes) 0] x1 y1 x2 y2
+set load_track [expr {$y2 - 0.2}]
 via1 [stripe_x load_n1 1] $outn_bar
 via1 [stripe_x load_n2 1] $outn_bar
 via1 [stripe_x load_p1 1] $outp_bar
 via1 [stripe_x load_p2 1] $outp_bar
 
-set loadn [strap_at load_n1 {0 2} [expr {$y_load + 0.45}]]
-strap_at load_n2 {0 2} $loadn [stripe_x load_n1 2]
-set loadp [strap_at load_p1 {0 2} [expr {$y_load - 0.45}]]
-strap_at load_p2 {0 2} $loadp [stripe_x load_p1 2]
+set loadn [strap_at load_n1 {0 2} [expr {$y_load + $load_track}]]
+strap_at load_n2 {0 2} $loadn [stripe_x load_n1 2] [lindex [row_end degen end 1] 0]
+set loadp [strap_at load_p1 {0 2} [expr {$y_load - $load_track}]]
+strap_at load_p2 {0 2} $loadp [stripe_x load_p1 2] [lindex [row_end degen end 2] 0]
 
 # outn drops in m2 from its cascode; outp drops in m3, because it crosses outn
-m2v [stripe_x cascode_n 1] $drain(n) $outn_bar
-spine [stripe_x cascode_p 1] [list $drain(p) $outp_bar]
+m2v [centre_x cascode_n] $drain(n) $outn_bar
+spine [centre_x cascode_p] [list $drain(p) $outp_bar]
 
 # RECTIFIER INPUTS
 # finger 1 has its contact on top and takes outn, finger 0 underneath takes outp
@@ -760,8 +755,8 @@ label_at outp metal2 [stripe_x load_n2 1] $outp_bar
 
 set isum [strap rect_pair {0 2} 0.25]
 label_at isum metal2 [stripe_x rect_pair 1] $isum
-set src [strap rect_pair 1 -0.25 [expr {[stripe_x rect_pair 0] - 0.1}]]
-strap_at rect_ref 0 $src [stripe_x rect_pair 1]
+set src [strap rect_pair 1 -0.25]
+strap_at rect_ref 0 $src [stripe_x rect_pair 1] [stripe_x rect_cas 0]
 set vdd_ref [strap rect_ref 1 0.9]
 set vcm_ref [gates rect_ref 0 bottom]
 
@@ -815,13 +810,12 @@ lassign [row_via degen end 3] x y
 spine $x [list $y $vss_foot $vss_rail]
 
 # RECTIFIER TAIL
-set src_cas [strap rect_cas 0 -0.3 [stripe_x rect_pair 0]]
-spine [stripe_x rect_pair 0] [list $src $src_cas]
+set src_cas [strap rect_cas 0 -0.3]
+spine [stripe_x rect_cas 0] [list $src $src_cas]
 set rtail [strap rect_cas 1 0.3]
 strap_at rect_sink 0 $rtail [stripe_x rect_cas 1]
 set vss_sink [strap rect_sink 1 -0.3]
 ring_tap rect_sink right $vss_sink
-spine [stripe_x rect_sink 1] [list $vss_sink $vss_rail]
 
 set vbnc_cas [gates rect_cas 0 top]
 set vbn_sink [gates rect_sink 0 top]
@@ -861,14 +855,15 @@ tie_gate cmfb_mirror top 0 0
 tie_gate cmfb_mirror top 1 0
 paint_box metal1 [gate_x cmfb_mirror top 0] [expr {[gate_y cmfb_mirror top] - 0.1}] \
     [gate_x cmfb_mirror top 1] [expr {[gate_y cmfb_mirror top] + 0.1}]
-set x [stripe_x cmfb_pair 4]
+set x [stripe_x cmfb_mirror 0]
 set y [gate_y cmfb_mirror top]
 via1 $x $y
+m2h $cmdiode_p [stripe_x cmfb_pair 4] $x
 spine $x [list $cmdiode_p $y]
 set vgp_m [strap cmfb_mirror 2 0]
 spine [stripe_x cmfb_mirror 2] [list $vgp_p $vgp_m]
-set vss_m [strap cmfb_mirror 1 -0.2]
-spine [stripe_x cmfb_mirror 1] [list $vss_m $vss_rail]
+set vss_m [strap cmfb_mirror 1 -0.2 {} [stripe_x rect_sink 1]]
+spine [stripe_x rect_sink 1] [list $vss_m $vss_sink $vss_rail]
 
 # REPLICA LOAD AND CMFB TAIL
 # M12 (diode) and M13 (tail source) share the vdd stripe and one gate line
@@ -926,9 +921,10 @@ spine $left_edge [list $vss_rail $y_foot $y_res $y_pair]
 lassign [snake_end refsense first] x y
 lassign [ring_tap refsense bottom [expr {$x + 1.0}]] x y
 m2v $x $y $vss_rail
-m2h $vss_m [stripe_x cmfb_mirror 1] [ring_edge cmfb_mirror left]
-ring_tap cmfb_mirror left $vss_m
-spine [stripe_x rect_ref 1] [list $vdd_ref $vdd_rail]
+# rect_ref's drain climbs beside the CMFB pair to the vdd rail
+set x [expr {[ring_edge cmfb_pair right] + 0.35}]
+m2h $vdd_ref [stripe_x rect_ref 1] $x
+spine $x [list $vdd_ref $vdd_rail]
 label_at vdd metal2 [expr {$left_edge + 1.0}] $vdd_rail
 label_at vss metal2 [expr {$left_edge + 1.0}] $vss_rail
 
