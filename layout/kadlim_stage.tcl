@@ -562,7 +562,7 @@ place fold 0 0
 place pair [expr {[ring_edge fold left] + [half_width pair]}] \
     [expr {[ring_edge fold bottom] - $well_gap - [half_height pair]}]
 
-# loads A B A B, the cascodes above the middle of their own side
+# loads A B A B, the two cascodes side by side over the middle of the row
 set y_cascode [expr {[ring_edge fold bottom] + $bar - [half_height cascode_n]}]
 set y_load [expr {$y_cascode - [half_height cascode_n] - $well_gap - [half_height load_n1]}]
 place load_n1 [expr {[ring_edge pair right] + $gap + [half_width load_n1]}] $y_load
@@ -612,7 +612,7 @@ set vss_rail [expr {[ring_edge refsense bottom] - 0.8}]
 set vdd_rail [expr {[ring_edge fold top] + 0.6}]
 
 # WELLS
-# One n-well over the folding sources, cascodes and the replica load, so no gap is left between them
+# One n-well over both cascodes, and a strip between the folding sources and the replica load
 proc well_over {cells} {
     set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
     foreach cell $cells {

@@ -1,24 +1,32 @@
-# Stage pole below 30 MHz on the extracted cell
+# Stage pole on the extracted cell
 
-The drawn stage misses its own row. Loaded by a second stage, its -3 dB pole is 29.3 MHz at tt, 26.5 MHz at ss_hot and 31.5 MHz at ff_cold, against at least 30 MHz at every corner.
+The drawn stage meets its own row with the final sizes. Loaded by a second stage, its -3 dB pole is 34.0 MHz at ss_hot against at least 30 MHz.
 
 | Netlist of the stage under test and of its load | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
-| Schematic, both | 35.8 MHz | 32.5 MHz | 38.3 MHz | `signoff sim --schematic` |
-| Extracted, both | 29.3 MHz | 26.5 MHz | 31.5 MHz | `signoff run`, extracted layout |
-| Extracted devices, no wiring capacitance | | 32.4 MHz | | scratch deck |
-| Extracted stage, schematic load | | 28.4 MHz | | scratch deck |
-| Schematic stage, extracted load | | 30.1 MHz | | scratch deck |
+| Schematic, both | 39.7 MHz | 35.9 MHz | 42.8 MHz | `signoff sim --schematic` |
+| Extracted devices, no wiring capacitance | 41.5 MHz | 37.7 MHz | 44.3 MHz | scratch deck |
+| Extracted, both | 37.5 MHz | 34.0 MHz | 40.2 MHz | `signoff run`, extracted layout |
 
-The scratch decks were made from the signoff run folder of the stage bench at ss_hot.
+The drawn devices carry less junction capacitance than the netlist's ad and as, because neighbouring fingers share their stripes, so the extracted devices alone are faster than the schematic. The wiring then takes 3.7 MHz at ss_hot. The scratch decks were made from the signoff run folder of the stage bench at ss_hot, with the listed nets' capacitors removed.
 
-## Cause
+| Nets | Wiring capacitance, each | Pole at ss_hot without it |
+|---|---|---|
+| outp, outn | 8.5 fF | 35.6 MHz |
+| inp, inn | 4.7 fF, 4.2 fF | 35.4 MHz |
+| loadn, loadp | 5.2 fF, 4.8 fF | 34.6 MHz |
+| foldn, foldp | 10.8 fF, 11.9 fF | 34.8 MHz |
 
-- The schematic itself leaves little room. With no wiring at all the pole is 32.5 MHz at ss_hot, so 30 MHz allows only about 8% more output capacitance.
-- The stage's own output wiring costs about 12% of the pole. Magic puts 8.8 fF on outp and 9.6 fF on outn, of which 5.2 fF and 5.7 fF go to the substrate and 1.1 fF lies between the two outputs.
-- The next stage's input wiring costs about 7%. The input pair's gate bars run across its finger array, and Magic puts 8.0 fF on inp and 7.3 fF on inn.
-- The outputs are long because the resistor row is 24 um tall and separates the loads from the cascodes, and the rectifier inputs sit one row below the loads.
+Each capacitance is Magic's total on that net, coupling to every other net included. An input counts for more than its value on the pole, because part of it couples to the folding node that moves against it.
+
+## Cause of the earlier misses
+
+- The first drawn cell (older sizes, 0.35 um resistors) gave 26.5 MHz at ss_hot, and the first draw of the redesigned schematic gave 26.8 MHz. The folding nodes carried 25 fF each, 6 fF of it between foldn and foldp.
+- The generator's full metal 1 on every diffusion stripe coupled the drains to their neighbours along the whole finger.
+- The folding sources were two rows of 14 two-micron fingers, so each drain strap ran 30 um beside the other.
 
 ## Fix
 
-Open. With the input pair drawn as it is, the next stage's input wiring alone takes the pole to 30.1 MHz at ss_hot, so the stage's own outputs would have to add almost nothing. A shorter resistor row (more snake legs) was started to bring the cascodes next to the loads, but the wider snake moved the resistors past the input pair's drain straps and broke the hand-placed routes, so it was reverted before it gave a figure. The stage sizes are being reworked, and the row must be rerun on the extracted cell after that.
+- The input pair, folding sources, cascodes and loads keep their stripes in local interconnect. A contact and via are dropped only where a strap lands. This took the stage pole at ss_hot from 26.8 to 27.9 MHz on the older sizes.
+- The folding sources are one A B B A row of four 6 um fingers a side, with the vdd strap between the foldn and foldp straps.
+- The final sizes (cascodes W=24, loads W=6 L=1.5) raised the schematic pole at ss_hot from 31.4 to 35.9 MHz.
