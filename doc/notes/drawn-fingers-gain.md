@@ -14,8 +14,8 @@ The schematic column is `signoff sim signoff/kadlim.toml ac --corner X --samples
 
 ## Cause
 
-The gain change is not in the wiring, because removing every extracted capacitor leaves the stage gain unchanged. The netlist writes the tail sink as one device (w=54 nf=27), while the layout, and so the extraction, has 27 separate fingers of W=2. In a scratch deck of the stage bench at ff_cold on the schematic, writing Xm4 as 27 separate fingers raises the stage gain from 8.41 dB to 8.60 dB, which is most of the 0.29 dB a stage seen on the extracted cell. Drawing the input pair, folding sources and cascodes in the layout's fingers moves it by less than 0.1 dB.
+The gain change is not in the wiring, because removing every extracted capacitor leaves the stage gain unchanged. The netlist writes the tail sink as one device (w=54 nf=27), while the layout, and so the extraction, has 27 separate fingers of W=2. In a scratch deck of the stage bench at ff_cold on the schematic, writing Xm4 as 27 separate fingers raises the stage gain from 8.41 dB to 8.60 dB, about two thirds of the 0.29 dB a stage seen on the extracted cell. Drawing the input pair, folding sources and cascodes in the layout's fingers moves it by less than 0.1 dB.
 
 ## Fix
 
-None in the layout. Writing the multi-finger devices of spice/kadlim_stage.spice as the drawn fingers would make the schematic simulate as the cell does.
+None in the layout. Writing Xm4 of spice/kadlim_stage.spice as its drawn fingers would bring the schematic's gain at the fast corners close to the cell's. The rest of the shift has not been traced.

@@ -27,6 +27,6 @@ Each capacitance is Magic's total on that net, coupling to every other net inclu
 
 ## Fix
 
-- The input pair, folding sources, cascodes and loads keep their stripes in local interconnect. A contact and via are dropped only where a strap lands. This took the stage pole at ss_hot from 26.8 to 27.9 MHz on the older sizes.
+- The input pair, folding sources, cascodes and loads keep their stripes in local interconnect. A contact and via are dropped only where a strap lands. With the vdd strap moved between the two drain straps of each row, this took the stage pole at ss_hot from 26.8 to 27.9 MHz on the older sizes.
 - The folding sources are one A B B A row of four 6 um fingers a side, with the vdd strap between the foldn and foldp straps.
 - The final sizes (cascodes W=24, loads W=6 L=1.5) raised the schematic pole at ss_hot from 31.4 to 35.9 MHz.
