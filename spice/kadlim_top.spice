@@ -23,21 +23,23 @@ Xocl vdd vss outp outn f1p f1n vcm vbo vbn vbnc kadlim_ocl
 Xrssi vdd vss isum rssi vbn vbnc kadlim_rssi
 
 * WIRE LOADS
-* estimates for the routes between stage cells, 10 fF on each output and 150 fF on the summing line
-Cw1p o1p vss 10f
-Cw1n o1n vss 10f
-Cw2p o2p vss 10f
-Cw2n o2n vss 10f
-Cw3p o3p vss 10f
-Cw3n o3n vss 10f
-Cw4p o4p vss 10f
-Cw4n o4n vss 10f
-Cw5p o5p vss 10f
-Cw5n o5n vss 10f
-Cw6p o6p vss 10f
-Cw6n o6n vss 10f
-Cw7p outp vss 10f
-Cw7n outn vss 10f
+* Estimates for the routes between cells. The drawn stage carries its own wiring, so each
+* stage output keeps 5 fF for about 25 um of metal 2 to the next cell. The summing line and the
+* folding-node routes to the offset loop cross the whole row.
+Cw1p o1p vss 5f
+Cw1n o1n vss 5f
+Cw2p o2p vss 5f
+Cw2n o2n vss 5f
+Cw3p o3p vss 5f
+Cw3n o3n vss 5f
+Cw4p o4p vss 5f
+Cw4n o4n vss 5f
+Cw5p o5p vss 5f
+Cw5n o5n vss 5f
+Cw6p o6p vss 5f
+Cw6n o6n vss 5f
+Cw7p outp vss 5f
+Cw7n outn vss 5f
 Cwsum isum vss 150f
 Cwf1p f1p vss 20f
 Cwf1n f1n vss 20f
