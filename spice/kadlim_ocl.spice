@@ -4,20 +4,28 @@
 * OTA INPUT DOUBLET
 * Two pairs, each with a 1:8 finger ratio, offset by about +/-75 mV and summed. Near
 * balance the transconductance is that of a pair away from its own centre, while the full
-* 2 x 7 nA still slews the integrator after power-up.
+* 2 x 23 nA still slews the integrator after power-up.
 Xa1 mirror senp commona vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xa2 ctrl senn commona vss sky130_fd_pr__nfet_01v8 w=3.36 l=2 nf=8 ad=0.97 as=0.97 pd=11.36 ps=11.36
 Xb1 mirror senp commonb vss sky130_fd_pr__nfet_01v8 w=3.36 l=2 nf=8 ad=0.97 as=0.97 pd=11.36 ps=11.36
 Xb2 ctrl senn commonb vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* one tail a pair from the vbo line; their mismatch becomes OTA offset, so they are large
-Xta commona vbo vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=20 ad=0.49 as=0.49 pd=4.3 ps=4.3
-Xtb commonb vbo vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=20 ad=0.49 as=0.49 pd=4.3 ps=4.3
+* one tail a pair from the vbo line, about 23 nA at tt; large, because their mismatch becomes OTA offset
+Xta commona vbo vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=20 ad=0.73 as=0.73 pd=5.62 ps=5.62
+Xtb commonb vbo vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=20 ad=0.73 as=0.73 pd=5.62 ps=5.62
 
 * OTA MIRROR
 * The mirror ratio error sets the duty cycle at tone-on, where both pairs switch fully.
-* A long channel keeps it near 3.5% sigma, where W=0.42 L=2 gave 13%.
-Xm3 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xm4 ctrl mirror vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* W=0.42 L=20 matches to about 2.5% sigma at 20 nA.
+Xm3 mirror mgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xm4 ctrl mgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The mirror side is closed through a follower rather than a plain diode. A pfet_01v8 diode
+* takes about 1.05 V at ss_cold and left the input devices under it in triode, so the follower
+* lifts the mirror node one gate-source voltage above the gates. It also drives the mirror
+* gates, which keeps their capacitance off the slow mirror node.
+Xf vdd mirror mgate vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xfs mgate vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The follower loop rings without it. 3 x 3 um holds its phase margin above 60 deg at every corner.
+Xcm mirror vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * INTEGRATOR
 Xc1 ctrl vcm sky130_fd_pr__cap_mim_m3_1 w=153 l=153
