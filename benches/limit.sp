@@ -10,8 +10,10 @@ xdut vdd 0 inp inn outp outn rssi vcm iref kadlim_top
 
 * SOURCE
 * 1 mV peak differential at 4.092 MHz, referred to vcm through 10 kOhm a side
-vsp sp vcm dc 0 sin(0 0.5m 4.092e6 0 0 0)
-vsn sn vcm dc 0 sin(0 0.5m 4.092e6 0 0 180)
+* input_dc adds a DC differential input, half on each side
+.param input_dc=0
+vsp sp vcm dc {input_dc/2} sin({input_dc/2} 0.5m 4.092e6 0 0 0)
+vsn sn vcm dc {-input_dc/2} sin({-input_dc/2} 0.5m 4.092e6 0 0 180)
 rsp sp inp 10k
 rsn sn inn 10k
 
@@ -21,10 +23,14 @@ xloadp outp 0 0 vload vload demodp sky130_fd_sc_hd__inv_1
 xloadn outn 0 0 vload vload demodn sky130_fd_sc_hd__inv_1
 
 * INTEGRATOR PRESET
-* The operating point settles the offset loop for zero input, but the tone-on balance can sit elsewhere.
-* The integrator is held at a preset through the operating point and released 1 ns into the run.
-vpreset holdlevel 0 dc 0.9
-vhold hold 0 dc 1 pwl(0 1 1n 0)
+* The operating point settles the offset loop for zero tone, but the tone-on balance can sit elsewhere.
+* The integrator voltage (ctrl against vcm, its other plate) is held at its natural operating point,
+* stepped to the preset over the first 10 ns and released at 20 ns. Every run then starts from the
+* one operating point that Newton found, because a held point away from it can fail to converge.
+* It is held against vcm and not ground, because vcm settles for tens of microseconds after
+* tone-on and would otherwise read as integrator drift.
+vpreset holdlevel vcm dc 0 pwl(0 0 10n 0)
+vhold hold 0 dc 1 pwl(0 1 20n 0)
 shold xdut.xocl.ctrl holdlevel hold 0 holdswitch
 .model holdswitch sw vt=0.5 vh=0.1 ron=100 roff=1e15
 
@@ -34,46 +40,86 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 set dat = .dat
-save v(outp) v(outn) v(xdut.xocl.ctrl) v(vdd) i(vdd) i(vload)
+save v(outp) v(outn) v(xdut.xocl.ctrl) v(vcm) v(vdd) i(vdd) i(vload)
 
 * NATURAL OPERATING POINT
 alter vhold dc = 0
 op
-let natural = v(xdut.xocl.ctrl)
-set first = $&natural
-set preset = $&natural
+let natural = v(xdut.xocl.ctrl) - v(vcm)
+set natural = $&natural
+set preset = $natural
 alter vhold dc = 1
+alter vpreset dc = $natural
 
-* NEWTON STEPS ON THE INTEGRATOR DRIFT
-* runs 1 and 2 sit 2 mV apart and give the drift per volt of preset; runs 3 and 4 each step
-* to where the previous run's drift extrapolates to zero
-* drift is taken between four-period averages from 8 us on, after the tone-on transient, as the
-* post script takes it
+* PRESET SEARCH
+* Each run measures the integrator drift between four-period averages from 8 us on, as the post
+* script does. Run 2 steps 2 mV towards the balance. Later runs take a false-position step inside a
+* bracket once the drift has changed sign, and otherwise a secant step of at most 2 mV, so that no
+* preset can run the chain into saturation, where the drift no longer answers the preset.
+set bracketed = 0
 foreach pass 1 2 3 4
-  echo "ctrl_preset_$pass = $preset"
-  alter vpreset dc = $preset
+  echo "integrator_preset_$pass = $preset"
+  alter @vpreset[pwl] = [ 0 $natural 10n $preset ]
   tran 0.5n 12u 0 1n
-  meas tran ctrl_start avg v(xdut.xocl.ctrl) from=8u to=8.977516u
-  meas tran ctrl_stop avg v(xdut.xocl.ctrl) from=11.022484u to=12u
   let vdiff = v(outp) - v(outn)
-  let ctrl = v(xdut.xocl.ctrl)
-  wrdata limit_$pass$dat vdiff ctrl
-  let drift = (ctrl_stop - ctrl_start)/3.022484u
-  if $pass = 1
-    set drift1 = $&drift
-    let next = $first + 2m
-    set preset = $&next
+  let integrator = v(xdut.xocl.ctrl) - v(vcm)
+  let vocm = (v(outp) + v(outn))/2
+  let vref = v(vcm)
+  meas tran early avg integrator from=8u to=8.977516u
+  meas tran late avg integrator from=11.022484u to=12u
+  wrdata limit_$pass$dat vdiff integrator vocm vref
+  let drift = (late - early)/3.022484u
+  set drift = $&drift
+  echo "integrator_drift_$pass = $drift"
+
+  * bracket ends, kept once the drift has changed sign
+  if $pass > 1
+    let product = ($lastdrift)*($drift)
+    if $bracketed = 0 & product <= 0
+      set bracketed = 1
+      set lowpreset = $lastpreset
+      set lowdrift = $lastdrift
+      set highpreset = $preset
+      set highdrift = $drift
+    else
+      if $bracketed = 1
+        let product = ($lowdrift)*($drift)
+        if product > 0
+          set lowpreset = $preset
+          set lowdrift = $drift
+        else
+          set highpreset = $preset
+          set highdrift = $drift
+        end
+      end
+    end
   end
-  if $pass = 2
-    let slope = ($&drift - ($drift1))/2m
-    set slope = $&slope
-    let next = $first - ($drift1)/($slope)
-    set preset = $&next
+
+  * next preset
+  if $bracketed = 1
+    let next = ($highpreset) - ($highdrift)*(($highpreset) - ($lowpreset))/(($highdrift) - ($lowdrift))
+  else
+    let step = 2m
+    if $drift < 0
+      let step = -2m
+    end
+    if $pass > 1
+      let slope = (($drift) - ($lastdrift))/(($preset) - ($lastpreset))
+      if slope < 0
+        let step = -($drift)/slope
+      end
+      if step > 2m
+        let step = 2m
+      end
+      if step < -2m
+        let step = -2m
+      end
+    end
+    let next = $preset + step
   end
-  if $pass = 3
-    let next = $preset - ($&drift)/($slope)
-    set preset = $&next
-  end
+  set lastpreset = $preset
+  set lastdrift = $drift
+  set preset = $&next
 end
 
 * SUPPLY POWER OVER THE WINDOW

@@ -47,16 +47,19 @@ def limit(options):
         raise MeasureError("the balance needs at least three runs")
     duties, rates = [], []
     for run in range(1, options.passes + 1):
-        table = read_table(run_folder() / f"limit_{run}.dat", required=("time", "vdiff", "ctrl"))
+        table = read_table(run_folder() / f"limit_{run}.dat",
+                           required=("time", "vdiff", "integrator", "vocm", "vref"))
         time, vdiff = table["time"], table["vdiff"]
         duties.append(duty_cycle(time, vdiff, options.start, options.stop))
-        rates.append(drift_rate(time, table["ctrl"], options.period, options.drift_start,
+        rates.append(drift_rate(time, table["integrator"], options.period, options.drift_start,
                                 options.stop, options.drift_periods))
     swing = peak_to_peak(time, vdiff, options.start, options.stop)
+    shift = period_average(time, table["vocm"] - table["vref"], options.period,
+                           options.start, options.stop)
     residual = balance_residual(duties, rates)
     return [("vpp_mv", 1e3 * swing), ("duty_pct", duties[-1]),
             ("duty_residual_pct", residual), ("duty_balance_pct", duties[-1] + residual),
-            ("ctrl_drift_uv_per_us", rates[-1])], []
+            ("integrator_drift_uv_per_us", rates[-1]), ("cm_shift_mv", 1e3 * shift)], []
 
 
 def ac(options):

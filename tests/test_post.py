@@ -61,26 +61,51 @@ def test_limit(tmp_path):
     assert figures["duty_pct"] == pytest.approx(55.0, abs=0.05)
 
 
+def preset_runs(folder, runs, ripple=0.0, shift=0.0):
+    # integrator ramps at each run's drift; the output common mode sits shift above vcm
+    for run, (duty, rate) in enumerate(runs, start=1):
+        time, vdiff = tone(duty=duty)
+        reference = 0.95 - 2e3 * time
+        common = reference + shift + 0.05 * np.sin(4 * np.pi * time / PERIOD)
+        write_table(folder / f"limit_{run}.dat", time=time, vdiff=vdiff,
+                    integrator=2e-3 + rate * time + ripple * np.sin(2 * np.pi * time / PERIOD),
+                    vocm=common, vref=reference)
+
+
 def test_limit_balance(tmp_path):
     # preset runs: duties 55, 45 and 52 %, integrator drift 0, -2 and +0.5 V/s
-    for run, (duty, rate) in enumerate([(0.55, 0.0), (0.45, -2.0), (0.52, 0.5)], start=1):
-        time, vdiff = tone(duty=duty)
-        write_table(tmp_path / f"limit_{run}.dat", time=time, vdiff=vdiff,
-                    ctrl=0.9 + rate * time)
+    preset_runs(tmp_path, [(0.55, 0.0), (0.45, -2.0), (0.52, 0.5)], shift=0.02)
     result, figures = post(tmp_path, "limit", "--passes", "3", "--drift-start", "6e-6")
     assert result.returncode == 0, result.stderr
     assert figures["duty_pct"] == pytest.approx(52.0, abs=0.05)
-    assert figures["ctrl_drift_uv_per_us"] == pytest.approx(0.5, rel=0.01)
+    assert figures["integrator_drift_uv_per_us"] == pytest.approx(0.5, rel=0.01)
 
     # 5 % of duty per V/s, so +0.5 V/s of drift still has to take 2.5 % off
     assert figures["duty_residual_pct"] == pytest.approx(-2.5, abs=0.05)
     assert figures["duty_balance_pct"] == pytest.approx(49.5, abs=0.1)
 
 
-def test_limit_balance_missing_run(tmp_path):
+def test_limit_common_mode(tmp_path):
+    # the output common mode 20 mV above a moving vcm, then 35 mV below it
+    for shift in (0.02, -0.035):
+        preset_runs(tmp_path, [(0.55, 0.0), (0.45, -2.0), (0.52, 0.5)], shift=shift)
+        result, figures = post(tmp_path, "limit", "--passes", "3")
+        assert result.returncode == 0, result.stderr
+        assert figures["cm_shift_mv"] == pytest.approx(1e3 * shift, abs=0.05)
+
+
+def test_limit_common_mode_missing(tmp_path):
     time, vdiff = tone()
-    for run in (1, 2):
-        write_table(tmp_path / f"limit_{run}.dat", time=time, vdiff=vdiff, ctrl=0.9 + 0 * time)
+    for run in (1, 2, 3):
+        write_table(tmp_path / f"limit_{run}.dat", time=time, vdiff=vdiff,
+                    integrator=0 * time, vocm=0.9 + 0 * time)
+    result, figures = post(tmp_path, "limit", "--passes", "3")
+    assert failed(result, figures)
+    assert "no column vref" in result.stderr
+
+
+def test_limit_balance_missing_run(tmp_path):
+    preset_runs(tmp_path, [(0.55, 0.0), (0.45, -2.0)])
     assert failed(*post(tmp_path, "limit", "--passes", "3"))
 
 
@@ -285,12 +310,9 @@ def test_operating_point_flag(tmp_path, log, passes):
 
 def test_limit_balance_drift_periods(tmp_path):
     # four-period ends, as the deck takes them, read the same drift as one-period ends
-    for run, (duty, rate) in enumerate([(0.55, 0.0), (0.45, -2.0), (0.52, 0.5)], start=1):
-        time, vdiff = tone(duty=duty)
-        write_table(tmp_path / f"limit_{run}.dat", time=time, vdiff=vdiff,
-                    ctrl=0.9 + rate * time + 0.01 * np.sin(2 * np.pi * time / PERIOD))
+    preset_runs(tmp_path, [(0.55, 0.0), (0.45, -2.0), (0.52, 0.5)], ripple=0.01)
     result, figures = post(tmp_path, "limit", "--passes", "3", "--drift-start", "8e-6",
                            "--drift-periods", "4")
     assert result.returncode == 0, result.stderr
-    assert figures["ctrl_drift_uv_per_us"] == pytest.approx(0.5, rel=0.01)
+    assert figures["integrator_drift_uv_per_us"] == pytest.approx(0.5, rel=0.01)
     assert figures["duty_residual_pct"] == pytest.approx(-2.5, abs=0.05)
