@@ -24,13 +24,13 @@ xloadn outn 0 0 vload vload demodn sky130_fd_sc_hd__inv_1
 
 * INTEGRATOR PRESET
 * The operating point settles the offset loop for zero tone, but the tone-on balance can sit elsewhere.
-* The integrator voltage (ctrl against vcm, its other plate) is held at its natural operating point,
-* stepped to the preset over the first 10 ns and released at 20 ns. Every run then starts from the
-* one operating point that Newton found, because a held point away from it can fail to converge.
-* It is held against vcm and not ground, because vcm settles for tens of microseconds after
-* tone-on and would otherwise read as integrator drift.
-vpreset holdlevel vcm dc 0 pwl(0 0 10n 0)
-vhold hold 0 dc 1 pwl(0 1 20n 0)
+* The hold stays open through the operating point, closes at 1 ns on the natural integrator voltage
+* (ctrl against vcm, its other plate), steps it to the preset by 10 ns and opens again at 20 ns. Every
+* run therefore starts from the closed-loop operating point, because a point solved with ctrl held can fail to
+* converge where the closed loop does not. The hold is referred to vcm and not ground, because vcm
+* settles for tens of microseconds after tone-on and would otherwise read as integrator drift.
+vpreset holdlevel vcm dc 0 pwl(0 0 2n 0 10n 0)
+vhold hold 0 dc 0 pwl(0 0 1n 0 1.5n 1 20n 1 20.5n 0)
 shold xdut.xocl.ctrl holdlevel hold 0 holdswitch
 .model holdswitch sw vt=0.5 vh=0.1 ron=100 roff=1e15
 
@@ -43,12 +43,10 @@ set dat = .dat
 save v(outp) v(outn) v(xdut.xocl.ctrl) v(vcm) v(vdd) i(vdd) i(vload)
 
 * NATURAL OPERATING POINT
-alter vhold dc = 0
 op
 let natural = v(xdut.xocl.ctrl) - v(vcm)
 set natural = $&natural
 set preset = $natural
-alter vhold dc = 1
 alter vpreset dc = $natural
 
 * PRESET SEARCH
@@ -59,7 +57,7 @@ alter vpreset dc = $natural
 set bracketed = 0
 foreach pass 1 2 3 4
   echo "integrator_preset_$pass = $preset"
-  alter @vpreset[pwl] = [ 0 $natural 10n $preset ]
+  alter @vpreset[pwl] = [ 0 $natural 2n $natural 10n $preset ]
   tran 0.5n 12u 0 1n
   let vdiff = v(outp) - v(outn)
   let integrator = v(xdut.xocl.ctrl) - v(vcm)
