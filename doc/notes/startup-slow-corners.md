@@ -13,3 +13,9 @@ For a given loop corner f_c the time goes as T x f_c ~ A_chain x V_os / (2 pi V_
 Open, and listed in signoff/pending. A higher loop corner is limited by the upper edge at ss_hot (8.19 MHz against 8 MHz), because the loop's excess phase lifts the passband near 1 MHz. One attempt is recorded here: with the feedback-pair degeneration at 80 kOhm the start-up time fell to 212 us at ss_cold and 173 us at ss_hot, but the upper edge at ss_hot fell to 7.61 MHz, so the change was not kept. A flatter gain over the corners would shorten the slow corners most, but it means a load in weak inversion, against the plan's strong-inversion load, so it is an architecture change that needs a review first.
 
 Figures come from `signoff run` on the schematic; the recorded attempt is `signoff sim` on a copy.
+
+## Later result
+
+With the follower OTA and its wider tails (see offset-loop-slew-and-duty.md), the loop crosses over near 100 kHz and the integrator slews at 0.74 V/ms at ss_cold. `signoff sim` of the start-up testbench on the schematic gives 20.7 to 41.4 us at the five corners with nominal devices, and 12.2 to 110.1 us over the 24 mismatch samples of the startup_mismatch row (worst at ss_cold, sample 12).
+
+With 15 mV of input_dc added to the 2 mV (17 mV in all), the chain leaves saturation near 300 us at tt (297.3 us) and ss_hot (298.3 us), and does not settle within the 400 us record at ss_cold. The integrator needs about 0.37 V of travel for 17 mV at gm1/gm_fb near 22, which is more than the 0.25 V range, and at ss_cold the feedback pair runs out of current first (the limit testbench with 15 mV finds the integrator at 0.66 V there).

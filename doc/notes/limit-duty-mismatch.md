@@ -1,0 +1,25 @@
+# Duty cycle over mismatch
+
+The limit_duty_mismatch row holds the duty cycle within 47 to 53% over 16 mismatch samples at tt and 16 at ss_cold. With the follower OTA every sample now reaches a true operating point, and 26 of the 32 meet the row.
+
+| Corner | Nominal, % | Samples, mean, % | Sigma, % | Range, % | Outside 47 to 53% |
+|---|---|---|---|---|---|
+| tt | 48.42 | 48.34 | 1.38 | 46.27 to 50.36 | 3 |
+| ss_cold | 48.86 | 48.71 | 1.69 | 46.10 to 51.47 | 3 |
+
+## Cause
+
+- The tone-on balance is set by the OTA. Its mirror error e now has about 2.5% sigma, which alone would give about 0.6% sigma of duty.
+- The OTA's input offset (about 5 mV sigma over 30 instances, see offset-loop-slew-and-duty.md) counts as well, because the limited output has finite edges. The systematic -7.1 mV at tt moves the duty by -1.6 points, so the chain turns about 0.2 points of duty into each millivolt of OTA offset, and 5 mV sigma gives about 1.1 points.
+- The systematic part shifts the whole distribution low at tt and ss_cold. It comes from the mirror node sitting above ctrl (see offset-ota-headroom.md).
+
+## Attempts
+
+- Input devices at L=4 in place of L=2 cut the systematic offset at tt from -7.1 mV to -4.0 mV and double the gate area, but the extra gate load on the last stage put f_high at ss_hot at 8.53 MHz against 8.874 MHz, so it was not kept.
+
+## Next
+
+- Give the feedback pair's reference gate and the integrator's other plate a level that tracks the mirror node, from a replica of the mirror and its follower, so that both sides of the OTA run at the same drain voltage. That removes the systematic part, about 1.6 points at tt.
+- Larger input units reduce the random part, once the extracted stage shows how much pole margin the last stage has.
+
+Figures come from `signoff sim signoff/kadlim.toml limit` on the schematic (37 runs, nominal and mismatch). The L=4 figure is `signoff sim` of the ac testbench on a copy.

@@ -1,0 +1,33 @@
+# Integrator preset search of the limit testbench
+
+The limit testbench measures the swing and duty cycle at the offset loop's tone-on balance. It presets the integrator, runs 12 us of tone, reads the integrator drift between four-period averages from 8 us on, and moves the preset until the drift vanishes. Four runs are made, and the post script reports the duty change still due from the last drift (the limit_balance row).
+
+## What we met
+
+- At ss_hot with nominal devices and the previous OTA, the drift hardly answered the preset, the Newton step from the first two runs landed about 20 mV low, the chain saturated and the search never recovered (scratch runs of the previous design, not repeated here).
+- With the follower OTA, the first version of the search read 45.98% at ss_hot while the free-running loop settles at 49.73% within 8 us. The preset steps had run away from the balance.
+- Holding the integrator at a preset 2 mV from its natural point made Newton fail at ss_cold, so the run fell back to a transient operating point and was rejected.
+
+## Cause
+
+- The deck held and read ctrl against ground. The integrator's other plate is vcm, which sits behind about 400 kOhm and settles over tens of microseconds after tone-on, so its motion was read as integrator drift. The drift that the OTA causes is that of ctrl against vcm.
+- Newton steps were unbounded, so one bad slope estimate could throw the preset into saturation, where the drift no longer depends on it.
+- A held operating point away from the natural one is a chain pushed towards saturation, which Newton does not always reach.
+
+## Fix
+
+- The integrator voltage (ctrl against vcm) is held, read and reported.
+- Every run starts from the natural operating point, which converges wherever the offset testbench does. The hold source steps to the preset over the first 10 ns and releases at 20 ns.
+- Run 2 steps 2 mV towards the balance. Later runs take a secant step clamped to 2 mV until the drift changes sign, and false position inside the bracket after that.
+
+`signoff sim` of the limit testbench on the schematic, nominal devices:
+
+| Corner | Duty, % | Duty residual, % | Swing, mV pp | Output common mode against vcm, mV |
+|---|---|---|---|---|
+| tt | 48.42 | 0.0001 | 541.8 | -4.9 |
+| ss_cold | 48.86 | 0.0001 | 479.2 | -13.6 |
+| ss_hot | 49.72 | 0.0001 | 667.1 | -16.6 |
+| ff_cold | 47.79 | 0.0002 | 399.8 | +3.5 |
+| ff_hot | 48.16 | 0.0001 | 598.5 | +4.9 |
+
+The free-running check is a scratch deck made from the same run folder, with the hold released at the natural operating point and 40 us of tone.
