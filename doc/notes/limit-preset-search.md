@@ -6,18 +6,18 @@ The limit testbench measures the swing and duty cycle at the offset loop's tone-
 
 - At ss_hot with nominal devices and the previous OTA, the drift hardly answered the preset, the Newton step from the first two runs landed about 20 mV low, the chain saturated and the search never recovered (scratch runs of the previous design, not repeated here).
 - With the follower OTA, the first version of the search read 45.98% at ss_hot while the free-running loop settles at 49.73% within 8 us. The preset steps had run away from the balance.
-- Holding the integrator at a preset 2 mV from its natural point made Newton fail at ss_cold, so the run fell back to a transient operating point and was rejected.
+- Holding the integrator at a preset 2 mV from its natural point made Newton fail at ss_cold, so the run fell back to a transient operating point and was rejected. With the hold closed at the natural point, 8 of the 32 mismatch samples still fell back, although the closed loop converged in each of them.
 
 ## Cause
 
 - The deck held and read ctrl against ground. The integrator's other plate is vcm, which sits behind about 400 kOhm and settles over tens of microseconds after tone-on, so its motion was read as integrator drift. The drift that the OTA causes is that of ctrl against vcm.
 - Newton steps were unbounded, so one bad slope estimate could throw the preset into saturation, where the drift no longer depends on it.
-- A held operating point away from the natural one is a chain pushed towards saturation, which Newton does not always reach.
+- With ctrl held, the operating point is that of the open loop, a high-gain chain that each sample's offset pushes towards saturation, and Newton does not always reach it.
 
 ## Fix
 
 - The integrator voltage (ctrl against vcm) is held, read and reported.
-- Every run starts from the natural operating point, which converges wherever the offset testbench does. The hold source steps to the preset over the first 10 ns and releases at 20 ns.
+- The hold stays open through the operating point, so every run starts from the closed-loop point, which converges wherever the offset testbench does. The hold closes at 1 ns on the natural integrator voltage, steps to the preset by 10 ns and opens at 20 ns. All 32 mismatch samples then have a true operating point.
 - Run 2 steps 2 mV towards the balance. Later runs take a secant step clamped to 2 mV until the drift changes sign, and false position inside the bracket after that.
 
 `signoff sim` of the limit testbench on the schematic, nominal devices:

@@ -21,3 +21,7 @@ Not settled yet. The facts so far:
 Open. Every bench that starts from an operating point now rejects the fallback (`--operating-point` on its post, or the `oplog` post of the offset bench). The next attempts are a DC sweep of the held preset over a narrow window around the nominal balance, which converges by continuation but took 3 minutes a sample at 1 mV steps, and a mend of the saturated state itself, since a load cut off at full limiting leaves a node held only by leakage.
 
 Counts come from `signoff run` and `signoff sim` of the offset bench on the schematic; the single-sample experiments are scratch decks made from the same run folder.
+
+## Later result
+
+With the follower OTA and the stage's higher CMFB loop gain, the offset row has a true operating point in all 80 samples, within -16.9 to +9.9 mV (-40 C: -16.9 to +6.6 mV, mean -4.0 mV; 85 C: -14.7 to +9.9 mV, mean -1.5 mV), from `signoff sim signoff/kadlim.toml offset` on the schematic. The stretch row at 1.5 V still falls back in 2 of its 80 samples. The limit testbench converges in all 32 mismatch samples since its hold stays open through the operating point (see limit-preset-search.md).
