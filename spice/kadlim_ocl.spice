@@ -4,11 +4,12 @@
 * OTA INPUT DOUBLET
 * Two pairs, each with a 1:8 finger ratio, offset by about +/-75 mV and summed. Near
 * balance the transconductance is that of a pair away from its own centre, while the full
-* 2 x 23 nA still slews the integrator after power-up.
-Xa1 mirror senp commona vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xa2 ctrl senn commona vss sky130_fd_pr__nfet_01v8 w=3.36 l=2 nf=8 ad=0.97 as=0.97 pd=11.36 ps=11.36
-Xb1 mirror senp commonb vss sky130_fd_pr__nfet_01v8 w=3.36 l=2 nf=8 ad=0.97 as=0.97 pd=11.36 ps=11.36
-Xb2 ctrl senn commonb vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 2 x 23 nA still slews the integrator after power-up. L=4 for matching, which costs the
+* last stage about 4% of the chain's upper edge at ss_hot.
+Xa1 mirror senp commona vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xa2 ctrl senn commona vss sky130_fd_pr__nfet_01v8 w=3.36 l=4 nf=8 ad=0.97 as=0.97 pd=11.36 ps=11.36
+Xb1 mirror senp commonb vss sky130_fd_pr__nfet_01v8 w=3.36 l=4 nf=8 ad=0.97 as=0.97 pd=11.36 ps=11.36
+Xb2 ctrl senn commonb vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * one tail a pair from the vbo line, about 23 nA at tt; large, because their mismatch becomes OTA offset
 Xta commona vbo vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=20 ad=0.73 as=0.73 pd=5.62 ps=5.62
 Xtb commonb vbo vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=20 ad=0.73 as=0.73 pd=5.62 ps=5.62
