@@ -10,10 +10,10 @@ biref vdd iref i = 2u*(1 + {iref_ptat}*((temper+273.15)/300.15 - 1))*min(1, max(
 xdut vdd 0 inp inn outp outn rssi vcm iref kadlim_top
 
 * SOURCE
-* 2 mV DC differential, no tone; input_dc adds to it, half on each side
-.param input_dc=0
-vsp sp vcm dc {1m + input_dc/2}
-vsn sn vcm dc {-1m - input_dc/2}
+* DC differential input, 2 mV unless the run sets input_dc, half on each side; no tone
+.param input_dc=2m
+vsp sp vcm dc {input_dc/2}
+vsn sn vcm dc {-input_dc/2}
 rsp sp inp 10k
 rsn sn inn 10k
 
