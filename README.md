@@ -1,6 +1,6 @@
 # Kadlim
 
-Kadlim is a limiting amplifier with a received-signal-strength indicator (RSSI) for the 4.092 MHz low-IF path of a low-power receiver, on SKY130 1.8 V devices. Seven identical folded-cascode stages turn a sub-millivolt IF into a hard-limited signal for the demodulator, eight full-wave rectifiers sum into the RSSI, and a slow offset-cancellation loop closes around the chain. Each stage has a source-degenerated diode load, so its gain is A = gm1 (1/gm4 + Rs) and the same gain needs far less input gm than a plain diode load (Design of the 96.5 uW Limiting Amplifier Using a Low-Power Technique, section II.2). The whole IP, with its reference current, draws 287 uW at 1.8 V.
+Kadlim is a limiting amplifier with a received-signal-strength indicator (RSSI) for the 4.092 MHz low-IF path of a low-power receiver, on SKY130 1.8 V devices. Seven identical folded-cascode stages turn a sub-millivolt IF into a hard-limited signal for the demodulator, eight full-wave rectifiers sum into the RSSI, and a slow offset-cancellation loop closes around the chain. Each stage has a source-degenerated diode load, so its gain is A = gm1 (1/gm4 + Rs) and the same gain needs far less input gm than a plain diode load (Design of the 96.5 uW Limiting Amplifier Using a Low-Power Technique, section II.2). The whole IP, with its reference current, draws 349 uW at 1.8 V.
 
 ```
             10k                                                                 inverter pair
@@ -15,27 +15,33 @@ Kadlim is a limiting amplifier with a received-signal-strength indicator (RSSI) 
 
 ## Results
 
-Every figure below comes from the schematic (SPICE netlists with junction areas and estimated wire loads, no layout yet), simulated by `signoff run signoff/kadlim.toml` at the five locked corners in a clean clone. The worst corner is the one nearest its limit.
+Every figure below comes from `signoff run signoff/kadlim.toml` at the five locked corners, with the drawn gain stage extracted (capacitance only) and instanced seven times, and the other blocks as schematics with junction areas and estimated route loads. The worst corner is the one nearest its limit.
 
 | Figure | Limit | tt | Worst corner | State | Run |
 |---|---|---|---|---|---|
-| Gain, input to last stage | at least 56 dB | 69.5 dB | 58.2 dB (ff_cold) | met | signoff run, schematic |
-| Lower -3 dB edge | at most 200 kHz | 69.8 kHz | 97.1 kHz (ss_hot) | met | signoff run, schematic |
-| Upper -3 dB edge | at least 8 MHz | 10.1 MHz | 8.19 MHz (ss_hot) | met | signoff run, schematic |
-| Limited swing, 1 mV peak in | at least 300 mV pp | 854 mV | 610 mV (ff_cold) | met | signoff run, schematic |
-| Duty cycle, at the offset loop's tone-on balance | 47 to 53% | 49.6% | 50.9% (ss_cold) | met | signoff run, schematic |
-| Duty change still due at that balance (project row) | within 1% | 0.14% | -0.41% (ss_cold) | met | signoff run, schematic |
-| RSSI conformity, 0.316 to 100 mV | at most 1.5 dB | 0.18 dB | 0.55 dB (ss_hot) | met | signoff run, schematic |
-| RSSI slope | reported | 2.44 mV/dB | 1.50 to 3.37 mV/dB | | signoff run, schematic |
-| Input noise at 4.092 MHz, sources removed | at most 40 nV/rtHz | 34.5 | 37.0 (ss_hot) | met | signoff run, schematic |
-| Power at 1.8 V, 27 C | at most 360 uW | 287 uW | | met | signoff run, schematic |
-| CMFB phase margin | at least 60 deg | 88.3 deg | 78.3 deg (ss_hot) | met | signoff run, schematic |
-| Offset-loop phase margin | at least 60 deg | 85.9 deg | 83.0 deg (ss_hot) | met | signoff run, schematic |
-| Start-up, 2 mV at the input | at most 200 us | 148 us | 270 us (ss_cold) | open | signoff run, schematic |
-| Output offset, 80 mismatch samples at ss_cold | within 50 mV | | 37 of 80 samples find no operating point | open | signoff run, schematic |
+| Gain, input to last stage | at least 56 dB | 66.5 dB | 61.4 dB (ff_cold) | met | signoff run, extracted stage |
+| Lower -3 dB edge | at most 200 kHz | 111.9 kHz | 130.6 kHz (ff_hot) | met | signoff run, extracted stage |
+| Upper -3 dB edge | at least 8 MHz | 10.97 MHz | 9.76 MHz (ss_hot) | met | signoff run, extracted stage |
+| Limited swing, 1 mV peak in | at least 300 mV pp | 554 mV | 419 mV (ff_cold) | met | signoff run, extracted stage |
+| Duty cycle, at the offset loop's tone-on balance | 47 to 53% | 48.6% | 47.8% (ff_cold) | met | signoff run, extracted stage |
+| Duty cycle, 16 mismatch samples at tt and ss_cold | 47 to 53% | 46.0 to 51.5% | 45.8% (ss_cold) | open, 6 of 32 outside | signoff run, extracted stage |
+| Duty change still due at that balance (project row) | within 1% | 0.0004% | | met | signoff run, extracted stage |
+| Saturated output common mode against vcm (project row) | within 50 mV | 1.1 mV | -7.0 mV (ss_hot) | met | signoff run, extracted stage |
+| RSSI conformity, 0.316 to 100 mV | at most 1.5 dB | 0.24 dB | 0.43 dB (ff_cold) | met | signoff run, extracted stage |
+| RSSI slope | reported | 2.88 mV/dB | 1.77 to 4.31 mV/dB | | signoff run, extracted stage |
+| Input noise at 4.092 MHz, sources removed | at most 40 nV/rtHz | 34.7 | 39.9 (ss_hot) | met | signoff run, extracted stage |
+| Power at 1.8 V, 27 C | at most 360 uW | 349 uW | | met | signoff run, extracted stage |
+| CMFB phase margin | at least 60 deg | 69.2 deg | 64.7 deg (ss_hot) | met | signoff run, extracted stage |
+| Offset-loop phase margin | at least 60 deg | 84.9 deg | 84.0 deg (ss_hot) | met | signoff run, extracted stage |
+| Start-up, 2 mV at the input | at most 200 us | 28.5 us | 40.4 us (ss_cold) | met | signoff run, extracted stage |
+| Start-up, 12 mismatch samples at each slow corner | at most 200 us | | 88.5 us (ss_cold) | met | signoff run, extracted stage |
+| Output offset, 80 mismatch samples at ss_cold | within 50 mV | | -13.7 to +8.2 mV in 79 samples, one without an operating point | open | signoff run, extracted stage |
+| Stage pole, one drawn stage loaded by the next (project row) | at least 30 MHz | 37.5 MHz | 34.0 MHz (ss_hot) | met | signoff run of signoff/kadlim_stage.toml, extracted |
 | Model RSSI against transistors | within 1 dB | | | model not built | none yet |
 
-Open items, with their reasons, are listed in `signoff/pending`. The design notes in `doc/notes/` record each design failure met so far, and `doc/design_review.rst` keeps the plan review's findings with their state.
+The drawn stage is DRC and LVS clean (signoff/kadlim_stage.toml, 49.8 x 61.9 um). The crossings of the ranges are in `doc/crossings.md` (`make crossings`) and the runs with 15 mV at the input in `doc/recorded-runs.md` (`make recorded`). Open items, with their reasons, are listed in `signoff/pending`. The design notes in `doc/notes/` record each design failure met so far, and `doc/design_review.rst` keeps the reviews' findings with their state.
+
+![Drawn gain stage](doc/kadlim_stage.png)
 
 ## Use
 
@@ -52,8 +58,8 @@ Run the tests and the sign-off:
 ## Requirements
 
 - `signoff`, the project's sign-off tool. It runs the testbenches at every corner, holds each figure to the specification's limits and plants the faults listed in the configuration. Its own documentation is `signoff help`.
-- ngspice 45 and the SKY130 PDK under `$PDK_ROOT` (sky130A, with sky130_fd_pr and sky130_fd_sc_hd).
-- Python 3.11 with NumPy and pytest (`requirements.txt`), and GNU make. `.ci/run` installs what is missing.
+- ngspice 45, Magic, Netgen and KLayout, and the SKY130 PDK under `$PDK_ROOT` (sky130A, with sky130_fd_pr and sky130_fd_sc_hd). `make layout` builds the drawn stage from `layout/kadlim_stage.tcl`.
+- Python 3.11 with NumPy and pytest (`requirements.txt`), and GNU make. `make sim` and `make test` install NumPy and pytest when they are missing, and `.ci/run` installs the rest.
 
 ## Blocks
 
@@ -61,6 +67,7 @@ Run the tests and the sign-off:
 |---|---|---|
 | Gain stage, with CMFB and output rectifier | `spice/kadlim_stage.spice` | vdd vss inp inn outp outn foldp foldn isum vcm vbn vbnc vbpc |
 | Full-wave rectifier | `spice/kadlim_rect.spice` | vdd vss inp inn vref isum vbn vbnc |
+| Input rectifier, 0.87 of the tail | `spice/kadlim_rect_input.spice` | vdd vss inp inn vref isum vbn vbnc |
 | Offset-cancellation loop | `spice/kadlim_ocl.spice` | vdd vss senp senn foldp foldn vcm vbo vbn vbnc |
 | Bias and common-mode reference | `spice/kadlim_bias.spice` | vdd vss iref vbn vbnc vbpc vcm vbo |
 | RSSI load and buffer | `spice/kadlim_rssi.spice` | vdd vss isum rssi vbn vbnc |

@@ -1,17 +1,15 @@
-# Budgets the first cut misses
+# Budgets the design misses
 
-The plan's budgets are checked here against the schematic. Figures come from the whole sign-off run on the schematic unless a line says otherwise.
+The plan's budgets are checked here against the design with the drawn stage. Figures come from `signoff sim` of the chain with the extracted stage at nominal devices unless a line says otherwise.
 
-| Budget | Plan | First cut | Note |
+| Budget | Plan | Now | Note |
 |---|---|---|---|
-| Stage current, with CMFB and rectifier | 19 uA | about 21 uA at tt (scratch run of bias and two stages) | folded branch 2 x 7.8 uA, CMFB tail 2 uA, replica and CMFB mirror 2 uA, rectifier 1.4 uA |
-| Whole IP with iref, 1.8 V, 27 C | 277 uW | 287 uW | still under the 360 uW row |
-| Stage gain at ff_cold | at least 8.6 dB | 8.3 dB (58.2 dB over seven) | the gain row holds with 2.2 dB to spare |
-| Stage gain at ss_hot | at most 11 dB | 11.05 dB (77.4 dB over seven) | the extra gain costs bandwidth where f_high is tightest |
-| Amplifier noise alone | 32 nV/rtHz at tt, 36 at ss_hot | 34.5 and 37.0 | the noise row holds |
-| OTA V_eff | at least 100 mV | about 90 mV at tt, 75 mV at ss_cold (scratch run of bias and OTA) | see startup-slow-corners.md |
-| Folding source against tail | I_src above I_tail | 7.8 uA against 9 uA | see folding-sources-below-tail.md |
+| Stage current, with CMFB and rectifier | 19 uA | about 25 uA at tt (scratch operating point) | folded branch 2 x 10.9 uA, CMFB tail 1 uA, replica 1 uA, rectifier 1.5 uA |
+| Whole IP with iref, 1.8 V, 27 C | 277 uW | 349 uW | under the 360 uW row by 3%; mismatch samples of the limit bench at tt reach 375 uW |
+| Amplifier noise alone | 32 nV/rtHz at tt, 36 at ss_hot | 34.7 and 39.9 | the noise row holds by 0.1 nV/rtHz at ss_hot; the folding sources give about two thirds of the input pair's noise power there (scratch .noise contributions) |
+| Folding-source gm | under gm1 | about 117 uS against 106 uS | the headroom at ss_cold leaves no room for a lower gm/Id |
+| Output common mode over mismatch | within about 10 mV of vcm | -31 to +49 mV over 20 samples at each slow corner (scratch operating points) | see common-mode-reference-matching.md |
+| Headroom at 1.6 V, ss_cold, at balance | 100 mV across each tail device, 250 mV across the folding source | 79 mV across the tail cascode, 164 mV across the folding source (scratch operating points) | the vbpc generator is sized for ss_hot, where the cascodes had failed |
+| Offset-loop range | 15 mV at the input | under 15 mV at ss_cold | the limit testbench with 15 mV of DC finds no balance there (`make recorded`) |
 
-Headroom at 1.6 V, ss_cold, was read from the nominal operating point of the offset bench. vcm sits at 0.90 V there, so the sources of the low-common-mode pairs are low, and the NMOS cascodes under them are left with little: 50 mV under the stage tail, 20 mV under the feedback pair and under the input rectifier. The sinks below keep 0.16 V to 0.2 V. A lower vbnc (diode W=1 L=6 in place of W=0.5 L=8) moved that room to the cascodes, but the sinks then ran near 0.1 V, the tail currents fell and the gain at ff_cold dropped from 58.2 dB to 54.7 dB, so the change was not kept. The folding sources keep 0.25 V.
-
-Not checked yet: the stage pole on the extracted cell, the OTA's input offset sigma, and the headroom at peak swing.
+Met now, against the first cut's misses: the chain gain spans 61.3 to 69.8 dB (plan about 60 to 70), the stage pole on the extracted cell is 34.0 MHz at ss_hot (plan 30 MHz), the folding sources carry 1.17 to 1.24 times the tail at nominal and at least 1.06 over 20 samples at ss_cold, the CMFB loop gain is 95 to 307, and the control node slews at 0.74 V/ms or more at the slow corners.

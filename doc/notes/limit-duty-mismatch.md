@@ -23,3 +23,7 @@ The limit_duty_mismatch row holds the duty cycle within 47 to 53% over 16 mismat
 - Larger input units reduce the random part, once the extracted stage shows how much pole margin the last stage has.
 
 Figures come from `signoff sim signoff/kadlim.toml limit` on the schematic (37 runs, nominal and mismatch). The L=4 figure is `signoff sim` of the ac testbench on a copy.
+
+## With the drawn stage
+
+The OTA input devices were then taken to L=4, since the extracted stage left the upper edge at ss_hot at 10.15 MHz. The edge fell to 9.76 MHz and the nominal duty rose by only 0.1 to 0.2 points (48.40% to 48.63% at tt, 47.77% to 47.85% at ff_cold). `signoff run` on the extracted stage then gives 46.01 to 51.45% at tt (sigma 1.44%) and 45.80 to 52.99% at ss_cold (sigma 1.90%), 6 of 32 outside. The row stays pending after three recorded attempts: the first cut's mirror (42.8 to 54.9% at tt), the long follower mirror (46.10 to 51.47%, 6 outside), and the longer input devices (6 outside).

@@ -25,3 +25,9 @@ Counts come from `signoff run` and `signoff sim` of the offset bench on the sche
 ## Later result
 
 With the follower OTA and the stage's higher CMFB loop gain, the offset row has a true operating point in all 80 samples, within -16.9 to +9.9 mV (-40 C: -16.9 to +6.6 mV, mean -4.0 mV; 85 C: -14.7 to +9.9 mV, mean -1.5 mV), from `signoff sim signoff/kadlim.toml offset` on the schematic. The stretch row at 1.5 V still falls back in 2 of its 80 samples. The limit testbench converges in all 32 mismatch samples since its hold stays open through the operating point (see limit-preset-search.md).
+
+## With the drawn stage
+
+With the extracted stage in the chain, `signoff run` finds no operating point in one sample, ss_cold at -40 C sample 32, and the row has no value. The same sample at 1.5 V falls back too. The other 79 samples lie within -13.7 to +8.2 mV. The fallback is the same with the OTA input devices at L=2 and at L=4, so it comes with the extracted stage, not the OTA. It is listed in signoff/pending.
+
+The three recorded attempts on this row are the vbnc sizes and the solver options above (first cut), the held-integrator search (not kept), and the redesigned stage with the follower OTA, which converges in 80 of 80 samples on the schematic and in 79 of 80 with the extracted stage.

@@ -18,4 +18,6 @@ Figures come from `signoff run` on the schematic; the recorded attempt is `signo
 
 With the follower OTA and its wider tails (see offset-loop-slew-and-duty.md), the loop crosses over near 100 kHz and the integrator slews at 0.74 V/ms at ss_cold. `signoff sim` of the start-up testbench on the schematic gives 20.7 to 41.4 us at the five corners with nominal devices, and 12.2 to 110.1 us over the 24 mismatch samples of the startup_mismatch row (worst at ss_cold, sample 12).
 
-With 15 mV of input_dc added to the 2 mV (17 mV in all), the chain leaves saturation near 300 us at tt (297.3 us) and ss_hot (298.3 us), and does not settle within the 400 us record at ss_cold. The integrator needs about 0.37 V of travel for 17 mV at gm1/gm_fb near 22, which is more than the 0.25 V range, and at ss_cold the feedback pair runs out of current first (the limit testbench with 15 mV finds the integrator at 0.66 V there).
+With 15 mV at the input (`make recorded`, extracted stage) the chain settles at 239.9 us at tt and 249.2 us at ss_hot, and does not settle within the 400 us record at ss_cold. The integrator needs about 0.33 V of travel for 15 mV at gm1/gm_fb near 22, more than the 0.25 V range, and at ss_cold the feedback pair runs out of current first. The limit testbench with 15 mV still finds its balance at all three corners (the integrator 0.31 V above vcm at ss_cold), so the loop holds 15 mV in steady state but is slow to reach it.
+
+The start-up rows with 2 mV are met on the extracted stage: 21.3 to 40.4 us at the five corners and 11.2 to 88.5 us over the 24 mismatch samples (`signoff run`).
