@@ -8,7 +8,7 @@ CROSSING_BENCHES := ac cmfb ocl rssi limit
 JOBS ?= 6
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test pytest signoff deps crossings recorded layout $(addprefix sim-,$(BENCHES))
+.PHONY: sim test pytest signoff deps crossings recorded plots layout $(addprefix sim-,$(BENCHES))
 
 sim: $(addprefix sim-,$(BENCHES))
 
@@ -80,3 +80,19 @@ recorded: deps
 	  grep -h "^note:\|rror" build/recorded.log | sed 's/^/    /'; \
 	} > doc/recorded-runs.md; \
 	echo "wrote doc/recorded-runs.md"
+
+# DATASHEET PLOTS
+# outside CI; matplotlib is installed here alone, so CI never needs it
+PLOT_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+plots: deps layout
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
+	@mkdir -p build/plots
+	@echo "signoff sim: ac rssi at $(PLOT_CORNERS), log in build/plots/corners.log"
+	@signoff sim signoff/kadlim.toml ac rssi --corner $(PLOT_CORNERS) --samples 0 -j $(JOBS) \
+	  --out build/plots/corners > build/plots/corners.log 2>&1 \
+	  || { tail -n 20 build/plots/corners.log; echo "signoff sim exited non-zero (a failed run or a missed row), so no plots were drawn" >&2; exit 1; }
+	@echo "signoff sim: limit startup at tt, log in build/plots/typical.log"
+	@signoff sim signoff/kadlim.toml limit startup --corner tt --samples 0 -j $(JOBS) \
+	  --out build/plots/typical > build/plots/typical.log 2>&1 \
+	  || { tail -n 20 build/plots/typical.log; echo "signoff sim exited non-zero (a failed run or a missed row), so no plots were drawn" >&2; exit 1; }
+	$(PYTHON) doc/plots.py build/plots/corners build/plots/typical --sweep build/rssi-sweep/sweep.csv --out doc

@@ -39,7 +39,7 @@ Every figure below comes from `signoff run signoff/kadlim.toml` at the five lock
 | Stage pole, one drawn stage loaded by the next (project row) | at least 30 MHz | 37.5 MHz | 34.0 MHz (ss_hot) | met | signoff run of signoff/kadlim_stage.toml, extracted |
 | Model RSSI against transistors | within 1 dB | | | model not built | none yet |
 
-The drawn stage is DRC and LVS clean (signoff/kadlim_stage.toml, 49.8 x 61.9 um). The crossings of the ranges are in `doc/crossings.md` (`make crossings`) and the runs with 15 mV at the input in `doc/recorded-runs.md` (`make recorded`). Open items, with their reasons, are listed in `signoff/pending`. The design notes in `doc/notes/` record each design failure met so far, and `doc/design_review.rst` keeps the reviews' findings with their state.
+The drawn stage is DRC and LVS clean (signoff/kadlim_stage.toml, 49.8 x 61.9 um). The crossings of the ranges are in `doc/crossings.md` (`make crossings`) and the runs with 15 mV at the input in `doc/recorded-runs.md` (`make recorded`). The datasheet's curves (`doc/gain.png`, `doc/rssi.png`, `doc/limited.png`, `doc/startup.png`) are drawn outside CI by `make plots` (`doc/plots.py`) from `signoff sim` runs with nominal devices, the stage extracted and the other blocks as schematics. Open items, with their reasons, are listed in `signoff/pending`. The design notes in `doc/notes/` record each design failure met so far, and `doc/design_review.rst` keeps the reviews' findings with their state.
 
 ![Drawn gain stage](doc/kadlim_stage.png)
 
@@ -59,7 +59,7 @@ Run the tests and the sign-off:
 
 - `signoff`, the project's sign-off tool. It runs the testbenches at every corner, holds each figure to the specification's limits and plants the faults listed in the configuration. Its own documentation is `signoff help`.
 - ngspice 45, Magic, Netgen and KLayout, and the SKY130 PDK under `$PDK_ROOT` (sky130A, with sky130_fd_pr and sky130_fd_sc_hd). `make layout` builds the drawn stage from `layout/kadlim_stage.tcl`.
-- Python 3.11 with NumPy and pytest (`requirements.txt`), and GNU make. `make sim` and `make test` install NumPy and pytest when they are missing, and `.ci/run` installs the rest.
+- Python 3.11 with NumPy and pytest (`requirements.txt`), and GNU make. `make sim` and `make test` install NumPy and pytest when they are missing, and `.ci/run` installs the rest. `make plots` also installs matplotlib, which CI does not use.
 
 ## Blocks
 
