@@ -211,9 +211,9 @@ def draw_rssi(pyplot, curves, note, sweep, path):
     if sweep is not None:
         sweep, source = sweep
         axes.plot(sweep["level_dbv"], sweep["rssi_clean_v"], color="0.2", linestyle="--",
-                  linewidth=1.0, label="model")
+                  linewidth=1.0, label="model at tt")
         axes.plot(sweep["level_dbv"], sweep["rssi_noise_v"], color="0.2", linestyle=":",
-                  linewidth=1.2, label="model with input noise")
+                  linewidth=1.2, label="model at tt, with input noise")
         note += f"; model curves from the Verilog-A model's sweep ({source})"
     axes.set_xlabel("Input level (dBV peak, differential)")
     axes.set_ylabel("RSSI (V)")
