@@ -2,7 +2,7 @@
 
 SHELL := /bin/bash
 PYTHON ?= python3
-BENCHES := limit ac noise offset cmfb ocl rssi startup
+BENCHES := limit ac noise offset cmfb ocl rssi startup model
 CROSSINGS := ss_cold_1v98 ff_hot_1v6 ss_cold_rc_low ff_hot_rc_high tt_cold_iref_fixed tt_hot_iref_fixed
 CROSSING_BENCHES := ac cmfb ocl rssi limit
 JOBS ?= 6

@@ -15,31 +15,35 @@ Kadlim is a limiting amplifier with a received-signal-strength indicator (RSSI) 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/kadlim.toml` at the five locked corners, with the drawn gain stage extracted (capacitance only) and instanced seven times, and the other blocks as schematics with junction areas and estimated route loads. The worst corner is the one nearest its limit.
+The datasheet, with the pin table, operating conditions, curves, the behavioural model and every change from the 0.18 um design, is [doc/datasheet.md](doc/datasheet.md).
 
-| Figure | Limit | tt | Worst corner | State | Run |
+The extracted columns come from `signoff run signoff/kadlim.toml` at the five locked corners, with the drawn gain stage extracted (capacitance only) and instanced seven times, and the other blocks as schematics with junction areas and estimated route loads. The worst corner is the one nearest its limit. The model column comes from the Verilog-A model at tt, built by the model bench from block runs at that corner (`signoff sim signoff/kadlim.toml model --corner tt`, and `make rssi-sweep` for the noise floor).
+
+| Figure | Limit | Extracted, tt | Extracted, worst corner | Model, tt | State |
 |---|---|---|---|---|---|
-| Gain, input to last stage | at least 56 dB | 66.5 dB | 61.4 dB (ff_cold) | met | signoff run, extracted stage |
-| Lower -3 dB edge | at most 200 kHz | 111.9 kHz | 130.6 kHz (ff_hot) | met | signoff run, extracted stage |
-| Upper -3 dB edge | at least 8 MHz | 10.97 MHz | 9.76 MHz (ss_hot) | met | signoff run, extracted stage |
-| Limited swing, 1 mV peak in | at least 300 mV pp | 554 mV | 419 mV (ff_cold) | met | signoff run, extracted stage |
-| Duty cycle, at the offset loop's tone-on balance | 47 to 53% | 48.6% | 47.8% (ff_cold) | met | signoff run, extracted stage |
-| Duty cycle, 16 mismatch samples at tt and ss_cold | 47 to 53% | 46.0 to 51.5% | 45.8% (ss_cold) | open, 6 of 32 outside | signoff run, extracted stage |
-| Duty change still due at that balance (project row) | within 1% | 0.0004% | | met | signoff run, extracted stage |
-| Saturated output common mode against vcm (project row) | within 50 mV | 1.1 mV | -7.0 mV (ss_hot) | met | signoff run, extracted stage |
-| RSSI conformity, 0.316 to 100 mV | at most 1.5 dB | 0.24 dB | 0.43 dB (ff_cold) | met | signoff run, extracted stage |
-| RSSI slope | reported | 2.88 mV/dB | 1.77 to 4.31 mV/dB | | signoff run, extracted stage |
-| Input noise at 4.092 MHz, sources removed | at most 40 nV/rtHz | 34.7 | 39.9 (ss_hot) | met | signoff run, extracted stage |
-| Power at 1.8 V, 27 C | at most 360 uW | 349 uW | | met | signoff run, extracted stage |
-| CMFB phase margin | at least 60 deg | 69.2 deg | 64.7 deg (ss_hot) | met | signoff run, extracted stage |
-| Offset-loop phase margin | at least 60 deg | 84.9 deg | 84.0 deg (ss_hot) | met | signoff run, extracted stage |
-| Start-up, 2 mV at the input | at most 200 us | 28.5 us | 40.4 us (ss_cold) | met | signoff run, extracted stage |
-| Start-up, 12 mismatch samples at each slow corner | at most 200 us | | 88.5 us (ss_cold) | met | signoff run, extracted stage |
-| Output offset, 80 mismatch samples at ss_cold | within 50 mV | | -13.7 to +8.2 mV in 79 samples, one without an operating point | open | signoff run, extracted stage |
-| Stage pole, one drawn stage loaded by the next (project row) | at least 30 MHz | 37.5 MHz | 34.0 MHz (ss_hot) | met | signoff run of signoff/kadlim_stage.toml, extracted |
-| Model RSSI against transistors | within 1 dB | | | model not built | none yet |
+| Gain, input to last stage | at least 56 dB | 66.5 dB | 61.4 dB (ff_cold) | | met |
+| Lower -3 dB edge | at most 200 kHz | 111.9 kHz | 130.6 kHz (ff_hot) | | met |
+| Upper -3 dB edge | at least 8 MHz | 10.97 MHz | 9.76 MHz (ss_hot) | | met |
+| Limited swing, 1 mV peak in | at least 300 mV pp | 554 mV | 419 mV (ff_cold) | | met |
+| Duty cycle, at the offset loop's tone-on balance | 47 to 53% | 48.6% | 47.8% (ff_cold) | | met |
+| Duty cycle, 16 mismatch samples at tt and ss_cold | 47 to 53% | 46.0 to 51.5% | 45.8% (ss_cold) | | open, 6 of 32 outside |
+| Duty change still due at that balance (project row) | within 1% | 0.0004% | | | met |
+| Saturated output common mode against vcm (project row) | within 50 mV | 1.1 mV | -7.0 mV (ss_hot) | | met |
+| RSSI conformity, 0.316 to 100 mV | at most 1.5 dB | 0.24 dB | 0.43 dB (ff_cold) | 0.21 dB | met |
+| RSSI slope | reported | 2.88 mV/dB | 1.77 to 4.31 mV/dB | 2.88 mV/dB | |
+| RSSI, model against transistors at six levels | within 1 dB | | | 0.22 dB | met |
+| RSSI noise floor, 1 dB lift | reported | | | -71.5 dBV | |
+| Rectifier law of the model against its block runs (project row) | within 20 nA | | | 7.6 nA | met |
+| Input noise at 4.092 MHz, sources removed | at most 40 nV/rtHz | 34.7 | 39.9 (ss_hot) | | met |
+| Power at 1.8 V, 27 C | at most 360 uW | 349 uW | | | met |
+| CMFB phase margin | at least 60 deg | 69.2 deg | 64.7 deg (ss_hot) | | met |
+| Offset-loop phase margin | at least 60 deg | 84.9 deg | 84.0 deg (ss_hot) | | met |
+| Start-up, 2 mV at the input | at most 200 us | 28.5 us | 40.4 us (ss_cold) | | met |
+| Start-up, 12 mismatch samples at each slow corner | at most 200 us | | 88.5 us (ss_cold) | | met |
+| Output offset, 80 mismatch samples at ss_cold | within 50 mV | | -13.7 to +8.2 mV in 79 samples, one without an operating point | | open |
+| Stage pole, one drawn stage loaded by the next (project row) | at least 30 MHz | 37.5 MHz | 34.0 MHz (ss_hot) | | met (signoff/kadlim_stage.toml) |
 
-The drawn stage is DRC and LVS clean (signoff/kadlim_stage.toml, 49.8 x 61.9 um). The crossings of the ranges are in `doc/crossings.md` (`make crossings`) and the runs with 15 mV at the input in `doc/recorded-runs.md` (`make recorded`). The datasheet's curves (`doc/gain.png`, `doc/rssi.png`, `doc/limited.png`, `doc/startup.png`) are drawn outside CI by `make plots` (`doc/plots.py`) from `signoff sim` runs with nominal devices, the stage extracted and the other blocks as schematics. Open items, with their reasons, are listed in `signoff/pending`. The design notes in `doc/notes/` record each design failure met so far, and `doc/design_review.rst` keeps the reviews' findings with their state.
+The drawn stage is DRC and LVS clean (signoff/kadlim_stage.toml, 49.8 x 61.9 um). The crossings of the ranges are in `doc/crossings.md` (`make crossings`), the runs with 15 mV at the input in `doc/recorded-runs.md` (`make recorded`) and the model's sweep to the noise floor in `doc/rssi-sweep.md` (`make rssi-sweep`). The datasheet's curves (`doc/gain.png`, `doc/rssi.png`, `doc/limited.png`, `doc/startup.png`) are drawn outside CI by `make plots` (`doc/plots.py`) from `signoff sim` runs with nominal devices, the stage extracted and the other blocks as schematics. Open items, with their reasons, are listed in `signoff/pending`. The design notes in `doc/notes/` record each design failure met so far, and `doc/design_review.rst` keeps the reviews' findings with their state.
 
 ![Drawn gain stage](doc/kadlim_stage.png)
 
@@ -58,7 +62,7 @@ Run the tests and the sign-off:
 ## Requirements
 
 - `signoff`, the project's sign-off tool. It runs the testbenches at every corner, holds each figure to the specification's limits and plants the faults listed in the configuration. Its own documentation is `signoff help`.
-- ngspice 45, Magic, Netgen and KLayout, and the SKY130 PDK under `$PDK_ROOT` (sky130A, with sky130_fd_pr and sky130_fd_sc_hd). `make layout` builds the drawn stage from `layout/kadlim_stage.tcl`.
+- ngspice 45, OpenVAF, Magic, Netgen and KLayout, and the SKY130 PDK under `$PDK_ROOT` (sky130A, with sky130_fd_pr and sky130_fd_sc_hd). `make layout` builds the drawn stage from `layout/kadlim_stage.tcl`.
 - Python 3.11 with NumPy and pytest (`requirements.txt`), and GNU make. `make sim` and `make test` install NumPy and pytest when they are missing, and `.ci/run` installs the rest. `make plots` also installs matplotlib, which CI does not use.
 
 ## Blocks
@@ -72,6 +76,7 @@ Run the tests and the sign-off:
 | Bias and common-mode reference | `spice/kadlim_bias.spice` | vdd vss iref vbn vbnc vbpc vcm vbo |
 | RSSI load and buffer | `spice/kadlim_rssi.spice` | vdd vss isum rssi vbn vbnc |
 | Chain, included by the testbenches | `spice/kadlim_top.spice` | vdd vss inp inn outp outn rssi vcm iref |
+| Behavioural model of the chain, Verilog-A | `model/*.va`, `model/kadlim_model.spice` | vdd vss inp inn outp outn rssi vcm |
 
 iref is 2 uA at 27 C and proportional to absolute temperature. The testbenches source it from vdd, drive the input through 10 kOhm per side referred to vcm, and load the last stage with a sky130_fd_sc_hd inverter pair on its own supply, whose power is reported apart (`load_power_uw`).
 
@@ -87,5 +92,8 @@ iref is 2 uA at 27 C and proportional to absolute temperature. The testbenches s
 | `benches/cmfb.sp` | loop gain of stage 4's CMFB (Blackman impedance method at the folding-source gates) | pm_deg |
 | `benches/ocl.sp` | loop gain of the offset loop (Blackman impedance method at the integrator) | pm_deg |
 | `benches/startup.sp` | 10 us supply ramp, 2 mV DC at the input, 400 us at a step of at most 50 ns | settle_us |
+| `model` (command) | `python3 -m kadlim.model bench`: block runs in `model/decks/`, model parameters, then the model and `benches/rssi.sp` on transistors at the same levels, at tt | rssi_err_db, rect_law_error_na |
+
+The faults that signoff plants are listed as `[[fault]]` entries in `signoff/kadlim.toml` and `signoff/kadlim_stage.toml`, with their patches in `tests/cases/faults/`.
 
 Figures that ngspice's `meas` cannot make come from `python3 -m kadlim.post`, run by signoff after each deck. The `kadlim` package and its tests are in `kadlim/` and `tests/`.

@@ -1,0 +1,145 @@
+# Kadlim datasheet
+
+Kadlim is a limiting amplifier with a received-signal-strength indicator (RSSI) for the 4.092 MHz low-IF path of a low-power receiver, built on SKY130 1.8 V devices. Seven identical folded-cascode stages of about 9.4 dB each turn a sub-millivolt IF into a hard-limited differential signal for the demodulator. Eight full-wave rectifiers, one at the chain input and one on each stage output, sum their currents into an RSSI load with a source-follower buffer, and a slow offset-cancellation loop closes around the chain. Each stage has a source-degenerated diode load, so its gain is A = gm1 (1/gm4 + Rs) and the same gain needs far less input gm than a plain diode load. The whole IP draws 349 uW at 1.8 V.
+
+## Block diagram
+
+```
+            10k                                                                 inverter pair
+ inp_src --/\/\--+--> [stage 1] -> [stage 2] -> ... -> [stage 7] --+--> outp/outn --> (sky130_fd_sc_hd)
+ inn_src --/\/\--+       ^  |          |                   |       |
+                 |       |  | isum     | isum              | isum  |
+            [rect 0]     |  v          v                   v       |
+                 | isum  +--------- [kadlim_ocl] <-----------------+
+                 +-------------------> [kadlim_rssi] --> rssi
+ iref (PTAT) --> [kadlim_bias] --> vbn vbnc vbpc vcm vbo (to every block)
+```
+
+The gain stage, with its common-mode feedback and output rectifier, is the drawn cell (49.8 x 61.9 um, DRC and LVS clean). The other blocks are schematics.
+
+![Drawn gain stage](kadlim_stage.png)
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd | supply | 1.6 to 1.98 V |
+| vss | supply | ground |
+| inp, inn | input | differential IF input, DC-referred to vcm through the source |
+| outp, outn | output | limited differential output, common mode near vcm, drives a sky130_fd_sc_hd inverter pair |
+| rssi | output | RSSI voltage from the source-follower buffer, rising with input level |
+| vcm | output | common-mode reference, about 0.97 V at tt; the IF source returns to it |
+| iref | input | reference current sunk by Kadlim, 2 uA at 27 C, proportional to absolute temperature |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply vdd | 1.6 | 1.8 | 1.98 | V |
+| Junction temperature | -40 | 27 | 85 | C |
+| Reference current iref at 27 C, PTAT | | 2.0 | | uA |
+| Source resistance, each side | | 10 | | kOhm |
+| IF | | 4.092 | | MHz |
+| Load on outp and outn | | one sky130_fd_sc_hd__inv_1 each | | |
+
+## Electrical characteristics
+
+Unless noted, each figure comes from the whole `signoff run signoff/kadlim.toml` of these circuits at the five corners tt (1.8 V, 27 C), ss_cold and ss_hot (1.6 V, -40 and 85 C, resistors and capacitors high) and ff_cold and ff_hot (1.98 V, -40 and 85 C, resistors and capacitors low). In that run the gain stage is simulated from its extracted layout (capacitance only) seven times and the other blocks from their schematics. Min and max are over the corners, and typ is tt.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| Small-signal gain | input to last stage | 61.4 | 66.5 | 69.8 | dB | extracted stage |
+| Lower -3 dB edge | offset loop closed | 74.5 | 111.9 | 130.6 | kHz | extracted stage |
+| Upper -3 dB edge | | 9.76 | 10.97 | 12.16 | MHz | extracted stage |
+| Limited swing | 1 mV peak at 4.092 MHz, peak to peak differential | 419 | 554 | 685 | mV | extracted stage |
+| Duty cycle | 1 mV peak, offset loop at its tone-on balance | 47.85 | 48.63 | 49.70 | % | extracted stage |
+| Duty cycle over mismatch | 16 samples at tt and at ss_cold | 45.80 | | 52.99 | % | extracted stage |
+| Output common mode in limiting | against vcm | -7.0 | 1.1 | 6.2 | mV | extracted stage |
+| RSSI slope | 0.316 to 100 mV peak | 1.77 | 2.88 | 4.31 | mV/dB | extracted stage |
+| RSSI intercept | where the fitted line reaches 0 V | -452 | -329 | -258 | dBV | extracted stage |
+| RSSI conformity | six levels, 0.316 to 100 mV peak | | 0.24 | 0.43 | dB | extracted stage |
+| RSSI conformity, extended | seven levels, to 316 mV peak | | 0.29 | 0.59 | dB | extracted stage |
+| RSSI noise floor | input level where noise lifts RSSI by 1 dB, tt | | -71.5 | | dBV peak | model |
+| Input noise density | 4.092 MHz, 18.2 nV/rtHz of source resistors removed, tt and ss_hot | | 34.7 | 39.9 | nV/rtHz | extracted stage |
+| Power | 1.8 V, 27 C, with iref | | 349 | | uW | extracted stage |
+| Start-up | 10 us supply ramp, 2 mV at the input | 21.3 | 28.5 | 40.4 | us | extracted stage |
+| Start-up over mismatch | 12 samples at ss_cold and at ss_hot | 11.2 | | 88.5 | us | extracted stage |
+| Output offset over mismatch | zero input, 40 samples at ss_cold and at ss_hot | -13.7 | | 8.2 | mV | extracted stage, 79 of 80 samples |
+| CMFB phase margin | stage 4 | 64.7 | 69.2 | 73.8 | deg | extracted stage |
+| Offset-loop phase margin | | 84.0 | 84.9 | 86.0 | deg | extracted stage |
+| Stage pole | one drawn stage loaded by the next, tt, ss_hot, ff_cold | 34.0 | 37.5 | 40.2 | MHz | extracted stage, signoff/kadlim_stage.toml |
+| Stage gain | same run | 8.70 | 9.41 | 9.87 | dB | extracted stage, signoff/kadlim_stage.toml |
+| Model RSSI against transistors | six levels, tt | | 0.22 | | dB | model bench |
+
+The RSSI is reported with its own slope and intercept at each corner because there is no trim. Its slope follows the resistor corner and temperature, as the curves below show, so a receiver that converts the RSSI to a level must calibrate slope and intercept, or accept a slope anywhere from 1.77 to 4.31 mV/dB.
+
+The crossings of the specification's ranges (ss cold at 1.98 V, ff hot at 1.6 V, passives against transistors and a constant reference current) are in [crossings.md](crossings.md), run by `make crossings`. Every row run there is met, except power at the two fast and hot crossings, which is judged at tt only. Runs with 15 mV of DC at the input are in [recorded-runs.md](recorded-runs.md) (`make recorded`).
+
+## Curves
+
+The curves are drawn by `doc/plots.py` (`make plots`) from `signoff sim` runs with nominal devices, the stage extracted and the other blocks as schematics. The model's sweep on the RSSI plot comes from `make rssi-sweep`.
+
+![Gain against frequency at the five corners](gain.png)
+
+![RSSI against input level at the five corners, with the model's sweep to the noise floor](rssi.png)
+
+![Limited output at 1 mV peak, tt](limited.png)
+
+![Start-up at tt](startup.png)
+
+## Behavioural model
+
+The Verilog-A model in `model/` is compiled by OpenVAF and loaded by ngspice. It has four modules, each reading like its equation:
+
+| Module | Law | Parameters |
+|---|---|---|
+| kadlim_stage_va | vout = swing tanh(gain (vin + offset) / swing) behind one pole, and an output common mode that falls with the square of the swing | gain, swing, pole, offset, cm_zero, cm_follow, cm_swing |
+| kadlim_rect_va | i = tail (e^xp + e^xn) / (e^xp + e^xn + ratio), with x = (v - vref + dibl v_isum) / n vt | tail, ratio, slope, dibl |
+| kadlim_ocl_va | tanh OTA into the integrator, tanh feedback pair, referred to stage 1's input | ota_current, ota_input, ota_offset, capacitance, feedback, feedback_range, referral |
+| kadlim_rssi_va | EKV summing diode, filtered current copy, quadratic load and follower | i_spec, vt0, slope, load_zero, r_trans, r_square, pole, shift, shift_slope, shift_curve |
+
+`model/kadlim_model.spice` wires them as kadlim_top is wired. The model bench (`python3 -m kadlim.model bench`, bench `model` of signoff/kadlim.toml) takes every parameter from block runs at the corner it runs at: a DC transfer of three stages in a row and an AC run of one loaded stage, DC sweeps of both rectifier cells, the RSSI block and the offset loop, and a .noise run of the chain. It then runs the model and the transistor chain at the RSSI bench's levels. The table gives the run `signoff sim signoff/kadlim.toml model --corner tt`, with the stage extracted in both the block runs and the chain. The largest difference at the six levels is 0.22 dB, and the model's own conformity is 0.21 dB with a slope of 2.880 mV/dB, against 2.881 mV/dB on transistors. The rectifier law fits its DC sweeps within 7.6 nA of a 1.48 uA tail.
+
+| Level (mV peak) | Transistors (mV) | Model (mV) | Difference (dB) |
+|---:|---:|---:|---:|
+| 0.316 | 746.16 | 745.58 | -0.20 |
+| 1 | 773.82 | 773.35 | -0.16 |
+| 3.16 | 802.65 | 802.21 | -0.15 |
+| 10 | 831.73 | 831.23 | -0.17 |
+| 31.6 | 860.77 | 860.23 | -0.19 |
+| 100 | 889.86 | 889.22 | -0.22 |
+| 316 | 919.16 | 918.85 | -0.11 |
+
+For records too long for transistors the model carries a seeded noise source at its input, sized from the chain's whole input density at 4.092 MHz (39.2 nV/rtHz at tt, source resistors included) and a 5 ns sample time. `make rssi-sweep` sweeps it from 100 mV down to 3 uV peak in 2.5 dB steps, once with and once without the noise, and writes [rssi-sweep.md](rssi-sweep.md). Noise lifts the RSSI by 0.3 dB at 0.316 mV and by 1 dB at -71.5 dBV (0.27 mV peak). Each noisy level is averaged over 27 us, so the lift scatters by about +/-0.3 dB.
+
+## Changes from the 0.18 um design
+
+The stage is carried over from Design of the 96.5 uW Limiting Amplifier Using a Low-Power Technique (sections II.1 to II.3), which gives a folded-cascode stage with a source-degenerated diode load at 9.5 dB, 1.8 V and 0.18 um.
+
+| Item | 0.18 um design | Kadlim | Reason |
+|---|---|---|---|
+| Process | 0.18 um CMOS | SKY130, 1.8 V devices | the product's process |
+| Supply and temperature | 1.8 V | 1.6 to 1.98 V, -40 to 85 C | the product's ranges |
+| Stage gain | 9.5 dB | 9.4 dB at tt, 8.7 to 9.9 dB over the corners (drawn stage) | kept at or under 10 dB, so that each stage's rectifier keeps the RSSI close to its line |
+| Input pair current | 24.5 uA in each input device and 16.9 uA in each diode of the plain folded stage, with the degeneration halving the gm needed | 9 uA tail for both devices, W = 40 um, L = 0.5 um | seven stages, eight rectifiers, the loop and the RSSI within 360 uW; weak inversion gives the most gm per ampere |
+| Diode load | degenerated diode | moderate-inversion nfet_01v8 diode (W = 6 um, L = 1.5 um, 4 fingers) over 15 kOhm of res_high_po | keeps gm1/gm4 near 1.1 at every corner, so the chain gain stays between 61 and 70 dB |
+| Tail | current source | 27-finger sink over 5 kOhm | the tail then follows 1/R in part, so gm1 Rs moves less with the resistor corner |
+| Folding sources | sized for the stage | at least 1.18 times the tail at every corner | neither load cuts off at full limiting, so the output common mode and the duty cycle hold |
+| Common-mode feedback | CMFB block | sense at the midpoint of the split degeneration resistors, replica reference, five-transistor amplifier on the folding-source gates, loop gain at least 20 dB | no load on the outputs, and output common modes close to vcm for the rectifiers |
+| Resistors | | res_high_po, all 0.69 um wide | the widths that Magic's generators draw, and one width so ratios hold over the corners |
+| RSSI | not part of the design | eight full-wave rectifiers, current-summing load, filter and PMOS follower | the product needs an RSSI over 50 dB |
+| Input rectifier | | 0.87 of a stage rectifier's tail | its top-decade step matches a stage's |
+| Offset cancellation | not part of the design | doublet OTA, 47 pF MIM integrator, degenerated feedback pair into stage 1's folding nodes | seven stages of DC gain would otherwise saturate on their own offset |
+| Bias | | one PTAT reference, cascoded lines, common-mode reference | one reference for the whole IP, and constant gm of the weak-inversion pairs over temperature |
+| Power | 96.5 uW, limiter alone | 349 uW, the whole IP with iref | rectifiers, offset loop, RSSI and bias added |
+
+## Known limits
+
+These rows of the specification or the design plan are not met. Each stays in `signoff/pending` with its best figure.
+
+| Item | Best figure | Notes |
+|---|---|---|
+| Duty cycle over mismatch (47 to 53%) | 6 of 32 samples outside, 45.80 to 52.99% | the offset loop's OTA offset reaches the duty through the limited output's finite edges; doc/notes/limit-duty-mismatch.md |
+| Output offset over mismatch (within 50 mV) | 79 of 80 samples within -13.7 to +8.2 mV; one sample at ss_cold, -40 C finds no operating point | doc/notes/offset-operating-point.md |
+| Offset-loop range (15 mV at the input) | balances at tt, ss_cold and ss_hot; start-up 240 us at tt and 249 us at ss_hot, unsettled at ss_cold | doc/recorded-runs.md |
+| Stage output common mode over mismatch (plan: 10 mV) | -31 to +49 mV | doc/notes/common-mode-reference-matching.md |
