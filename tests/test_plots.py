@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from kadlim import MeasureError
+from tables import write_table
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 244.379e-9
@@ -12,14 +13,6 @@ PERIOD = 244.379e-9
 spec = importlib.util.spec_from_file_location("plots", ROOT / "doc" / "plots.py")
 plots = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(plots)
-
-
-def write_table(path, **columns):
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    lines = ["".join(f" {name:<15s}" for name in names)]
-    lines += ["".join(f" {value: .8e} " for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
 
 
 # RSSI LEVELS

@@ -8,19 +8,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from tables import write_table
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 PERIOD = 244.379e-9
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
-
-
-def write_table(path, **columns):
-    # same layout as ngspice wrdata with wr_vecnames and wr_singlescale
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    lines = ["".join(f" {name:<15s}" for name in names)]
-    lines += ["".join(f" {value: .8e} " for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
 
 
 def post(folder, *arguments):
