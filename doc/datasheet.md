@@ -28,7 +28,7 @@ The gain stage, with its common-mode feedback and output rectifier, is the drawn
 | inp, inn | input | differential IF input, DC-referred to vcm through the source |
 | outp, outn | output | limited differential output, common mode near vcm, drives a sky130_fd_sc_hd inverter pair |
 | rssi | output | RSSI voltage from the source-follower buffer, rising with input level |
-| vcm | output | common-mode reference, about 0.97 V at tt; the IF source returns to it |
+| vcm | output | common-mode reference, about 0.97 V at tt, to which the IF source returns |
 | iref | input | reference current sunk by Kadlim, 2 uA at 27 C, proportional to absolute temperature |
 
 ## Operating conditions
@@ -121,7 +121,7 @@ The stage is carried over from Design of the 96.5 uW Limiting Amplifier Using a 
 | Process | 0.18 um CMOS | SKY130, 1.8 V devices | the product's process |
 | Supply and temperature | 1.8 V | 1.6 to 1.98 V, -40 to 85 C | the product's ranges |
 | Stage gain | 9.5 dB | 9.4 dB at tt, 8.7 to 9.9 dB over the corners (drawn stage) | kept at or under 10 dB, so that each stage's rectifier keeps the RSSI close to its line |
-| Input pair current | 24.5 uA in each input device and 16.9 uA in each diode of the plain folded stage, with the degeneration halving the gm needed | 9 uA tail for both devices, W = 40 um, L = 0.5 um | seven stages, eight rectifiers, the loop and the RSSI within 360 uW; weak inversion gives the most gm per ampere |
+| Input pair current | 24.5 uA in each input device and 16.9 uA in each diode of the plain folded stage, with the degeneration halving the gm needed | 9 uA tail for both devices, W = 40 um, L = 0.5 um | seven stages, eight rectifiers, the loop and the RSSI within 360 uW, and weak inversion gives the most gm per ampere |
 | Diode load | degenerated diode | moderate-inversion nfet_01v8 diode (W = 6 um, L = 1.5 um, 4 fingers) over 15 kOhm of res_high_po | keeps gm1/gm4 near 1.1 at every corner, so the chain gain stays between 61 and 70 dB |
 | Tail | current source | 27-finger sink over 5 kOhm | the tail then follows 1/R in part, so gm1 Rs moves less with the resistor corner |
 | Folding sources | sized for the stage | at least 1.18 times the tail at every corner | neither load cuts off at full limiting, so the output common mode and the duty cycle hold |
@@ -139,7 +139,7 @@ These rows of the specification or the design plan are not met. Each stays in `s
 
 | Item | Best figure | Notes |
 |---|---|---|
-| Duty cycle over mismatch (47 to 53%) | 6 of 32 samples outside, 45.80 to 52.99% | the offset loop's OTA offset reaches the duty through the limited output's finite edges; doc/notes/limit-duty-mismatch.md |
-| Output offset over mismatch (within 50 mV) | 79 of 80 samples within -13.7 to +8.2 mV; one sample at ss_cold, -40 C finds no operating point | doc/notes/offset-operating-point.md |
-| Offset-loop range (15 mV at the input) | balances at tt, ss_cold and ss_hot; start-up 240 us at tt and 249 us at ss_hot, unsettled at ss_cold | doc/recorded-runs.md |
+| Duty cycle over mismatch (47 to 53%) | 6 of 32 samples outside, 45.80 to 52.99% | the offset loop's OTA offset reaches the duty through the limited output's finite edges (doc/notes/limit-duty-mismatch.md) |
+| Output offset over mismatch (within 50 mV) | 79 of 80 samples within -13.7 to +8.2 mV, and one sample at ss_cold, -40 C finds no operating point | doc/notes/offset-operating-point.md |
+| Offset-loop range (15 mV at the input) | balances at tt, ss_cold and ss_hot, while start-up takes 240 us at tt and 249 us at ss_hot and does not settle at ss_cold | doc/recorded-runs.md |
 | Stage output common mode over mismatch (plan: 10 mV) | -31 to +49 mV | doc/notes/common-mode-reference-matching.md |
