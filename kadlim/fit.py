@@ -65,13 +65,13 @@ def zero_crossing(x, y):
     return float(x[k] - y[k] * (x[k + 1] - x[k]) / (y[k + 1] - y[k]))
 
 
-def local_slope(x, y, at, half_width):
-    """Slope of a straight line through the points within half_width of at."""
+def local_slope(x, y, at, half_width, degree=1):
+    """Slope at `at` of a polynomial through the points within half_width of it."""
     x, y = _arrays(x, y, minimum=2)
     near = np.abs(x - at) <= half_width
-    if near.sum() < 3:
-        raise MeasureError(f"fewer than three points within {half_width} of {at}")
-    return float(np.polyfit(x[near], y[near], 1)[0])
+    if near.sum() < degree + 2:
+        raise MeasureError(f"fewer than {degree + 2} points within {half_width} of {at}")
+    return float(np.polyfit(x[near] - at, y[near], degree)[-2])
 
 
 def tanh_stage(vin, vout):
@@ -81,8 +81,9 @@ def tanh_stage(vin, vout):
     swing is fitted, over the whole sweep.
     """
     vin, vout = _arrays(vin, vout)
+    # a cubic through +/-25 mV takes the slope of a tanh within 0.1% at a 0.25 V swing
     offset = -zero_crossing(vin, vout)
-    gain = local_slope(vin, vout, -offset, 6e-3)
+    gain = local_slope(vin, vout, -offset, 25e-3, degree=3)
     if not gain > 0:
         raise MeasureError("stage transfer does not rise through zero")
     drive = gain * (vin + offset)

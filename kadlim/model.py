@@ -65,16 +65,26 @@ class Run:
             raise MeasureError(f"{name} does not name a file")
         return Path(path)
 
-    def simulate(self, name, body, params=None, includes=()):
+    def start(self, name, body, params=None, includes=(), folder=None):
+        """Write a deck and start ngspice on it; finish() waits and checks its log."""
+        folder = folder or self.folder
+        folder.mkdir(exist_ok=True)
+        (folder / ".spiceinit").write_text(SPICEINIT)
         lines = [f"* Kadlim model bench: {name}", f".include {self.header}"]
         lines += [f".include {path}" for path in includes]
         lines += [f".param {key}={value:.9g}" for key, value in (params or {}).items()]
-        deck = self.folder / f"{name}.sp"
+        deck = folder / f"{name}.sp"
         deck.write_text("\n".join(lines) + "\n" + body)
-        log = self.folder / f"{name}.log"
+        log = folder / f"{name}.log"
         with log.open("w") as output:
-            status = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
-                                    stdout=output, stderr=subprocess.STDOUT).returncode
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder,
+                                       stdout=output, stderr=subprocess.STDOUT)
+        return name, process, log
+
+    @staticmethod
+    def finish(handle):
+        name, process, log = handle
+        status = process.wait()
         text = log.read_text(errors="replace")
         if status != 0:
             raise MeasureError(f"{name}: ngspice exited {status}")
@@ -84,6 +94,9 @@ class Run:
         if failure:
             raise MeasureError(f"{name}: {failure.group(0).strip()}")
         check_operating_point(text)
+
+    def simulate(self, name, body, params=None, includes=()):
+        self.finish(self.start(name, body, params, includes))
 
     def block(self, name, params=None):
         body = (ROOT / "model" / "decks" / f"{name}.sp").read_text()
@@ -244,15 +257,42 @@ def input_noise(run):
     return density_at(table["frequency"], table["inoise"], IF_HZ)
 
 
+def rssi_average(path, name):
+    table = read_table(path, required=("time", "rssi"))
+    time = table["time"]
+    if time[-1] < RECORD * (1 - 1e-6):
+        raise MeasureError(f"{name} ends at {time[-1]:g} s")
+    return period_average(time, table["rssi"], PERIOD, SETTLE, time[-1])
+
+
 def rssi_levels(run, name, prefix, count):
+    return np.array([rssi_average(run.folder / f"{prefix}_{step}.dat", f"{name} level {step}")
+                     for step in range(1, count + 1)])
+
+
+def start_chain(run, halves):
+    """The transistor chain, one process a level, each in its own folder."""
+    body = (ROOT / "model" / "decks" / "chain_rssi.sp").read_text()
+    cells = [run.netlist, ROOT / "spice" / "kadlim_top.spice", inverter_netlist(run.folder)]
+    return [run.start(f"chain_rssi_{step}", body, {"vdd": run.vdd, "half": half}, cells,
+                      run.folder / f"chain_{step}")
+            for step, half in enumerate(halves, start=1)]
+
+
+def finish_chain(run, handles):
     values = []
-    for step in range(1, count + 1):
-        table = run.table(f"{prefix}_{step}.dat", required=("time", "rssi"))
-        time = table["time"]
-        if time[-1] < RECORD * (1 - 1e-6):
-            raise MeasureError(f"{name} level {step} ends at {time[-1]:g} s")
-        values.append(period_average(time, table["rssi"], PERIOD, SETTLE, time[-1]))
+    for step, handle in enumerate(handles, start=1):
+        run.finish(handle)
+        values.append(rssi_average(run.folder / f"chain_{step}" / "chain_rssi.dat",
+                                   f"chain level {step}"))
     return np.array(values)
+
+
+def stop(handles):
+    for _, process, _ in handles:
+        if process.poll() is None:
+            process.terminate()
+            process.wait()
 
 
 # MODEL RUNS
@@ -334,27 +374,29 @@ def half_amplitudes(levels_dbv):
 # COMMANDS
 
 def bench(run):
-    osdi = compile_modules(run.folder)
-    cards, vcm, figures = characterise(run)
-    count = len(RSSI_LEVELS_DBV)
+    levels = RSSI_LEVELS_DBV[:6]
+    # The chain runs take longest, so they start first and the block runs go on beside them.
+    handles = start_chain(run, half_amplitudes(levels))
+    try:
+        osdi = compile_modules(run.folder)
+        cards, vcm, figures = characterise(run)
+        run.simulate("model_rssi", model_deck(run, osdi, cards, vcm, half_amplitudes(levels),
+                                              RECORD, 0.0, "model"))
+        model = rssi_levels(run, "model", "model", len(levels))
+        chain = finish_chain(run, handles)
+    finally:
+        stop(handles)
 
-    run.simulate("model_rssi", model_deck(run, osdi, cards, vcm, half_amplitudes(RSSI_LEVELS_DBV),
-                                          RECORD, 0.0, "model"))
-    model = rssi_levels(run, "model", "model", count)
-    run.simulate("chain_rssi", chain_deck(run, "rssi.sp"))
-    chain = rssi_levels(run, "chain", "rssi", count)
-
-    line = fit_line(RSSI_LEVELS_DBV[:6], chain[:6])
-    slope = 1e-3 * line.slope_mv_per_db
-    error = np.abs(model - chain) / slope
-    model_line = fit_line(RSSI_LEVELS_DBV[:6], model[:6])
+    line = fit_line(levels, chain)
+    error = np.abs(model - chain) / (1e-3 * line.slope_mv_per_db)
+    model_line = fit_line(levels, model)
 
     figures += [(f"chain_rssi_mv_{step}", 1e3 * value) for step, value in enumerate(chain, 1)]
     figures += [(f"model_rssi_mv_{step}", 1e3 * value) for step, value in enumerate(model, 1)]
-    figures += [("model_slope_mv_per_db", model_line.slope_mv_per_db),
+    figures += [("chain_slope_mv_per_db", line.slope_mv_per_db),
+                ("model_slope_mv_per_db", model_line.slope_mv_per_db),
                 ("model_conformity_db", model_line.conformity_db),
-                ("rssi_err_ext_db", float(np.max(error))),
-                ("rssi_err_db", float(np.max(error[:6])))]
+                ("rssi_err_db", float(np.max(error)))]
     return figures
 
 

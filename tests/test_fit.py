@@ -25,7 +25,7 @@ def test_tanh_stage_known_answer():
     vin = np.linspace(-0.3, 0.3, 301)
     vout = 0.25 * np.tanh(3.0 * (vin + 2e-3) / 0.25)
     gain, swing, offset = fit.tanh_stage(vin, vout)
-    assert gain == pytest.approx(3.0, rel=1e-2)
+    assert gain == pytest.approx(3.0, rel=1e-3)
     assert swing == pytest.approx(0.25, rel=1e-2)
     assert offset == pytest.approx(2e-3, abs=1e-5)
 

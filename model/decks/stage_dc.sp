@@ -36,14 +36,14 @@ let vfold = 0.5*(v(f1p) + v(f1n))
 let vref = v(vcm)
 wrdata stage_dc.dat vod1 voc1 vod2 voc2 vfold vref
 
-dc vdrive -0.3 0.3 20m
+dc vdrive -0.3 0.3 40m
 let vod1 = v(o1p) - v(o1n)
 let voc1 = 0.5*(v(o1p) + v(o1n)) - v(vcm)
 let vod2 = v(o2p) - v(o2n)
 let voc2 = 0.5*(v(o2p) + v(o2n)) - v(vcm)
 wrdata stage_wide.dat vod1 voc1 vod2 voc2
 
-dc iinject -0.1u 0.1u 20n
+dc iinject -0.1u 0.1u 40n
 let vod1 = v(o1p) - v(o1n)
 wrdata stage_inject.dat vod1
 .endc

@@ -1,0 +1,28 @@
+* SUPPLY AND REFERENCE
+vdd vdd 0 {vdd}
+biref vdd iref i = 2u*(temper+273.15)/300.15
+xdut vdd 0 inp inn outp outn rssi vcm iref kadlim_top
+
+* SOURCE
+* one level a run, half the differential amplitude on each side
+vsp sp vcm dc 0 sin(0 {half} 4.092e6 0 0 0)
+vsn sn vcm dc 0 sin(0 {half} 4.092e6 0 0 180)
+rsp sp inp 10k
+rsn sn inn 10k
+
+* LOAD
+vload vload 0 {vdd}
+xloadp outp 0 0 vload vload demodp sky130_fd_sc_hd__inv_1
+xloadn outn 0 0 vload vload demodn sky130_fd_sc_hd__inv_1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+save v(rssi)
+tran 0.5n 6u 0 1n
+let rssi = v(rssi)
+wrdata chain_rssi.dat rssi
+.endc
+.end

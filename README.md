@@ -30,8 +30,8 @@ The extracted columns come from `signoff run signoff/kadlim.toml` at the five lo
 | Duty change still due at that balance (project row) | within 1% | 0.0004% | | | met |
 | Saturated output common mode against vcm (project row) | within 50 mV | 1.1 mV | -7.0 mV (ss_hot) | | met |
 | RSSI conformity, 0.316 to 100 mV | at most 1.5 dB | 0.24 dB | 0.43 dB (ff_cold) | 0.21 dB | met |
-| RSSI slope | reported | 2.88 mV/dB | 1.77 to 4.31 mV/dB | 2.88 mV/dB | |
-| RSSI, model against transistors at six levels | within 1 dB | | | 0.22 dB | met |
+| RSSI slope | reported | 2.88 mV/dB | 1.77 to 4.31 mV/dB | 2.89 mV/dB | |
+| RSSI, model against transistors at six levels | within 1 dB | | | 0.14 dB | met |
 | RSSI noise floor, 1 dB lift | reported | | | -71.5 dBV | |
 | Rectifier law of the model against its block runs (project row) | within 20 nA | | | 7.6 nA | met |
 | Input noise at 4.092 MHz, sources removed | at most 40 nV/rtHz | 34.7 | 39.9 (ss_hot) | | met |
@@ -92,7 +92,7 @@ iref is 2 uA at 27 C and proportional to absolute temperature. The testbenches s
 | `benches/cmfb.sp` | loop gain of stage 4's CMFB (Blackman impedance method at the folding-source gates) | pm_deg |
 | `benches/ocl.sp` | loop gain of the offset loop (Blackman impedance method at the integrator) | pm_deg |
 | `benches/startup.sp` | 10 us supply ramp, 2 mV DC at the input, 400 us at a step of at most 50 ns | settle_us |
-| `model` (command) | `python3 -m kadlim.model bench`: block runs in `model/decks/`, model parameters, then the model and `benches/rssi.sp` on transistors at the same levels, at tt | rssi_err_db, rect_law_error_na |
+| `model` (command) | `python3 -m kadlim.model bench`: block runs in `model/decks/`, model parameters, then the model and the transistor chain (`model/decks/chain_rssi.sp`, one run a level) at the RSSI bench's six levels, at tt | rssi_err_db, rect_law_error_na |
 
 The faults that signoff plants are listed as `[[fault]]` entries in `signoff/kadlim.toml` and `signoff/kadlim_stage.toml`, with their patches in `tests/cases/faults/`.
 

@@ -69,7 +69,7 @@ Unless noted, each figure comes from the whole `signoff run signoff/kadlim.toml`
 | Offset-loop phase margin | | 84.0 | 84.9 | 86.0 | deg | extracted stage |
 | Stage pole | one drawn stage loaded by the next, tt, ss_hot, ff_cold | 34.0 | 37.5 | 40.2 | MHz | extracted stage, signoff/kadlim_stage.toml |
 | Stage gain | same run | 8.70 | 9.41 | 9.87 | dB | extracted stage, signoff/kadlim_stage.toml |
-| Model RSSI against transistors | six levels, tt | | 0.22 | | dB | model bench |
+| Model RSSI against transistors | six levels, tt | | 0.14 | | dB | model bench |
 
 The RSSI is reported with its own slope and intercept at each corner because there is no trim. Its slope follows the resistor corner and temperature, as the curves below show, so a receiver that converts the RSSI to a level must calibrate slope and intercept, or accept a slope anywhere from 1.77 to 4.31 mV/dB.
 
@@ -98,17 +98,16 @@ The Verilog-A model in `model/` is compiled by OpenVAF and loaded by ngspice. It
 | kadlim_ocl_va | tanh OTA into the integrator, tanh feedback pair, referred to stage 1's input | ota_current, ota_input, ota_offset, capacitance, feedback, feedback_range, referral |
 | kadlim_rssi_va | EKV summing diode, filtered current copy, quadratic load and follower | i_spec, vt0, slope, load_zero, r_trans, r_square, pole, shift, shift_slope, shift_curve |
 
-`model/kadlim_model.spice` wires them as kadlim_top is wired. The model bench (`python3 -m kadlim.model bench`, bench `model` of signoff/kadlim.toml) takes every parameter from block runs at the corner it runs at: a DC transfer of three stages in a row and an AC run of one loaded stage, DC sweeps of both rectifier cells, the RSSI block and the offset loop, and a .noise run of the chain. It then runs the model and the transistor chain at the RSSI bench's levels. The table gives the run `signoff sim signoff/kadlim.toml model --corner tt`, with the stage extracted in both the block runs and the chain. The largest difference at the six levels is 0.22 dB, and the model's own conformity is 0.21 dB with a slope of 2.880 mV/dB, against 2.881 mV/dB on transistors. The rectifier law fits its DC sweeps within 7.6 nA of a 1.48 uA tail.
+`model/kadlim_model.spice` wires them as kadlim_top is wired. The model bench (`python3 -m kadlim.model bench`, bench `model` of signoff/kadlim.toml) takes every parameter from block runs at the corner it runs at: a DC transfer of three stages in a row and an AC run of one loaded stage, DC sweeps of both rectifier cells, the RSSI block and the offset loop, and a .noise run of the chain. It then runs the model, and the transistor chain with the same source and load, at the six levels of the RSSI bench. The table gives the run `signoff sim signoff/kadlim.toml model --corner tt`, with the stage extracted in both the block runs and the chain. The largest difference is 0.14 dB, and the model's own conformity is 0.21 dB with a slope of 2.885 mV/dB, against 2.881 mV/dB on transistors. The rectifier law fits its DC sweeps within 7.6 nA of a 1.48 uA tail.
 
 | Level (mV peak) | Transistors (mV) | Model (mV) | Difference (dB) |
 |---:|---:|---:|---:|
-| 0.316 | 746.16 | 745.58 | -0.20 |
-| 1 | 773.82 | 773.35 | -0.16 |
-| 3.16 | 802.65 | 802.21 | -0.15 |
-| 10 | 831.73 | 831.23 | -0.17 |
-| 31.6 | 860.77 | 860.23 | -0.19 |
-| 100 | 889.86 | 889.22 | -0.22 |
-| 316 | 919.16 | 918.85 | -0.11 |
+| 0.316 | 746.18 | 745.77 | -0.14 |
+| 1 | 773.82 | 773.61 | -0.07 |
+| 3.16 | 802.67 | 802.53 | -0.05 |
+| 10 | 831.73 | 831.60 | -0.04 |
+| 31.6 | 860.79 | 860.65 | -0.05 |
+| 100 | 889.86 | 889.69 | -0.06 |
 
 For records too long for transistors the model carries a seeded noise source at its input, sized from the chain's whole input density at 4.092 MHz (39.2 nV/rtHz at tt, source resistors included) and a 5 ns sample time. `make rssi-sweep` sweeps it from 100 mV down to 3 uV peak in 2.5 dB steps, once with and once without the noise, and writes [rssi-sweep.md](rssi-sweep.md). Noise lifts the RSSI by 0.3 dB at 0.316 mV and by 1 dB at -71.5 dBV (0.27 mV peak). Each noisy level is averaged over 27 us, so the lift scatters by about +/-0.3 dB.
 

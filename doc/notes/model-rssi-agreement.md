@@ -18,4 +18,4 @@ A probe run at 100 mV showed that the stage amplitudes, their common modes and t
 - Each rectifier is fitted over the drive it sees (+/-0.3 V for a stage rectifier, +/-0.35 V for the input one), -10 to +30 mV of common mode and isum within 0.2 V of its mid-range value. The largest error fell to 7.6 nA.
 - The load law gained a constant term and the follower a quadratic one, fitted over 4 to 13 uA. The curvature of the load is applied after the filter, as the copy device sees it.
 
-The model then read 0.22 dB from the transistors at the worst of the six levels (0.20 dB model conformity), in the run named above.
+The model then read 0.22 dB from the transistors at the worst of the six levels (0.20 dB model conformity), in the run named above. The stage gain was later taken from a cubic through +/-25 mV about the zero crossing rather than a line through +/-6 mV, which had read the tanh's slope about 0.1% low, and the worst level came to 0.14 dB.
