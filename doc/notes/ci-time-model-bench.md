@@ -9,3 +9,5 @@ signoff starts the runs in the order of the rows, and the model row comes last. 
 ## Fix
 
 The model bench now starts the transistor chain as six ngspice runs, one a level and each on one thread in its own folder, and makes its block runs and the model run beside them. The chain takes the bench's six levels only, since the row compares six. The stage's DC sweep was also thinned. The bench then took 41 s at tt in `signoff sim signoff/kadlim.toml model --corner tt` on an otherwise idle machine.
+
+The next `.ci/run` in a fresh clone took 27 min 39 s, with 1599 s for the spec group and 44 s for the faults.
