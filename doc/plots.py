@@ -12,9 +12,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from kadlim import MeasureError
 from kadlim.post import RSSI_LEVELS_DBV
+from kadlim.rssi import rssi_average
 from kadlim.settle import Condition, settle_time
 from kadlim.table import read_table
-from kadlim.wave import duty_cycle, peak_to_peak, period_average
+from kadlim.wave import duty_cycle, peak_to_peak
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 IF_PERIOD = 244.379e-9
@@ -93,12 +94,8 @@ def footnote(runs, bench):
 
 def rssi_levels(run):
     """RSSI at each input level, averaged over whole IF periods after settling."""
-    values = []
-    for step in range(1, len(RSSI_LEVELS_DBV) + 1):
-        table = read_table(run / f"rssi_{step}.dat", required=("time", "rssi"))
-        time = table["time"]
-        values.append(period_average(time, table["rssi"], IF_PERIOD, RSSI_SETTLE, time[-1]))
-    return np.array(values)
+    return np.array([rssi_average(run / f"rssi_{step}.dat", IF_PERIOD, RSSI_SETTLE)
+                     for step in range(1, len(RSSI_LEVELS_DBV) + 1)])
 
 
 def read_sweep(path):

@@ -81,8 +81,8 @@ def tanh_stage(vin, vout):
     swing is fitted, over the whole sweep.
     """
     vin, vout = _arrays(vin, vout)
-    # a cubic through +/-25 mV takes the slope of a tanh within 0.1% at a 0.25 V swing
     offset = -zero_crossing(vin, vout)
+    # a cubic through +/-25 mV takes the slope of a tanh within 0.1% at a 0.25 V swing
     gain = local_slope(vin, vout, -offset, 25e-3, degree=3)
     if not gain > 0:
         raise MeasureError("stage transfer does not rise through zero")
@@ -201,7 +201,7 @@ def tanh_limit(x, y):
     """limit, scale and offset of y = limit tanh((x + offset) / scale)."""
     x, y = _arrays(x, y)
     limit = np.max(np.abs(y))
-    slope = local_slope(x, y, 0.0, 0.25 * (x.max() - x.min()) / 4)
+    slope = local_slope(x, y, 0.0, (x.max() - x.min()) / 16)
     if not slope > 0:
         raise MeasureError("transfer does not rise through zero")
 

@@ -13,9 +13,8 @@ from kadlim import fit
 from kadlim.log import check_operating_point
 from kadlim.noise import density_at
 from kadlim.post import RSSI_LEVELS_DBV
-from kadlim.rssi import fit_line
+from kadlim.rssi import fit_line, rssi_average
 from kadlim.table import read_table
-from kadlim.wave import period_average
 
 ROOT = Path(__file__).resolve().parent.parent
 MODULES = ("kadlim_stage", "kadlim_rect", "kadlim_ocl", "kadlim_rssi")
@@ -56,7 +55,6 @@ class Run:
         except (KeyError, ValueError):
             raise MeasureError("SIGNOFF_VDD and SIGNOFF_TEMP must be numbers") from None
         self.vt = fit.thermal_voltage(self.temp)
-        (self.folder / ".spiceinit").write_text(SPICEINIT)
 
     @staticmethod
     def _file(name):
@@ -240,15 +238,19 @@ def offset_loop(run, vfold, referral):
     return params, figures
 
 
+def chain_cells(run):
+    """The files a whole-chain deck includes: this run's cells, kadlim_top and the load inverter."""
+    return [run.netlist, ROOT / "spice" / "kadlim_top.spice", inverter_netlist(run.folder)]
+
+
 def chain_deck(run, bench):
     """A chain testbench of benches/, on the cells of this run."""
     text = (ROOT / "benches" / bench).read_text()
     include = ".include ../spice/kadlim_top.spice"
     if include not in text:
         raise MeasureError(f"{bench} no longer includes kadlim_top as expected")
-    cells = [run.netlist, ROOT / "spice" / "kadlim_top.spice", inverter_netlist(run.folder)]
-    body = text.split("\n", 1)[1].replace(include, "\n".join(f".include {path}" for path in cells))
-    return body
+    cells = "\n".join(f".include {path}" for path in chain_cells(run))
+    return text.split("\n", 1)[1].replace(include, cells)
 
 
 def input_noise(run):
@@ -257,23 +259,15 @@ def input_noise(run):
     return density_at(table["frequency"], table["inoise"], IF_HZ)
 
 
-def rssi_average(path, name):
-    table = read_table(path, required=("time", "rssi"))
-    time = table["time"]
-    if time[-1] < RECORD * (1 - 1e-6):
-        raise MeasureError(f"{name} ends at {time[-1]:g} s")
-    return period_average(time, table["rssi"], PERIOD, SETTLE, time[-1])
-
-
-def rssi_levels(run, name, prefix, count):
-    return np.array([rssi_average(run.folder / f"{prefix}_{step}.dat", f"{name} level {step}")
+def rssi_levels(run, prefix, count):
+    return np.array([rssi_average(run.folder / f"{prefix}_{step}.dat", PERIOD, SETTLE, RECORD)
                      for step in range(1, count + 1)])
 
 
 def start_chain(run, halves):
     """The transistor chain, one process a level, each in its own folder."""
     body = (ROOT / "model" / "decks" / "chain_rssi.sp").read_text()
-    cells = [run.netlist, ROOT / "spice" / "kadlim_top.spice", inverter_netlist(run.folder)]
+    cells = chain_cells(run)
     return [run.start(f"chain_rssi_{step}", body, {"vdd": run.vdd, "half": half}, cells,
                       run.folder / f"chain_{step}")
             for step, half in enumerate(halves, start=1)]
@@ -284,7 +278,7 @@ def finish_chain(run, handles):
     for step, handle in enumerate(handles, start=1):
         run.finish(handle)
         values.append(rssi_average(run.folder / f"chain_{step}" / "chain_rssi.dat",
-                                   f"chain level {step}"))
+                                   PERIOD, SETTLE, RECORD))
     return np.array(values)
 
 
@@ -382,7 +376,7 @@ def bench(run):
         cards, vcm, figures = characterise(run)
         run.simulate("model_rssi", model_deck(run, osdi, cards, vcm, half_amplitudes(levels),
                                               RECORD, 0.0, "model"))
-        model = rssi_levels(run, "model", "model", len(levels))
+        model = rssi_levels(run, "model", len(levels))
         chain = finish_chain(run, handles)
     finally:
         stop(handles)
@@ -412,7 +406,7 @@ def sweep(run, options):
     for label, noise in (("clean", 0.0), ("noise", sigma)):
         run.simulate(f"model_sweep_{label}",
                      model_deck(run, osdi, cards, vcm, halves, options.record, noise, label))
-        results[label] = rssi_levels(run, label, label, len(levels))
+        results[label] = rssi_levels(run, label, len(levels))
 
     top = levels >= -70.0 - 1e-9
     line = fit_line(levels[top], results["clean"][top])

@@ -11,7 +11,7 @@ from kadlim.log import check_operating_point
 from kadlim.loop import phase_margin
 from kadlim.noise import SOURCE_DENSITY, density_at, remove_source
 from kadlim.passband import passband
-from kadlim.rssi import fit_line
+from kadlim.rssi import fit_line, rssi_average
 from kadlim.settle import Condition, settle_time
 from kadlim.table import read_table
 from kadlim.wave import balance_residual, drift_rate, duty_cycle, peak_to_peak, period_average
@@ -83,12 +83,8 @@ def ac(options):
 
 def rssi(options):
     folder = run_folder()
-    values = []
-    for step in range(1, len(RSSI_LEVELS_DBV) + 1):
-        table = read_table(folder / f"rssi_{step}.dat", required=("time", "rssi"))
-        time = table["time"]
-        values.append(period_average(time, table["rssi"], options.period,
-                                     options.settle, time[-1]))
+    values = [rssi_average(folder / f"rssi_{step}.dat", options.period, options.settle)
+              for step in range(1, len(RSSI_LEVELS_DBV) + 1)]
 
     line = fit_line(RSSI_LEVELS_DBV[:6], values[:6])
     extended = fit_line(RSSI_LEVELS_DBV, values)

@@ -3,6 +3,8 @@ from dataclasses import dataclass
 import numpy as np
 
 from kadlim import MeasureError
+from kadlim.table import read_table
+from kadlim.wave import period_average
 
 
 @dataclass(frozen=True)
@@ -36,3 +38,15 @@ def fit_line(levels_dbv, rssi_v):
     return Line(slope_mv_per_db=float(1e3 * slope),
                 intercept_dbv=float(-offset / slope),
                 conformity_db=float(deviation / slope))
+
+
+def rssi_average(path, period, settle, record=None):
+    """RSSI of one level's record, averaged over whole periods from settle to its end.
+
+    With record given, a record that ends before it is refused.
+    """
+    table = read_table(path, required=("time", "rssi"))
+    time = table["time"]
+    if record is not None and time[-1] < record * (1 - 1e-6):
+        raise MeasureError(f"{path.name} ends at {time[-1]:g} s")
+    return period_average(time, table["rssi"], period, settle, time[-1])

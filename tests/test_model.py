@@ -195,4 +195,4 @@ def test_rssi_levels_rejects_a_short_record(run):
         for t in time:
             table.write(f"{t:.9e} 0.8\n")
     with pytest.raises(MeasureError, match="ends at"):
-        model.rssi_levels(run, "model", "model", 1)
+        model.rssi_levels(run, "model", 1)
