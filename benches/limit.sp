@@ -50,23 +50,24 @@ set preset = $natural
 alter vpreset dc = $natural
 
 * PRESET SEARCH
-* Each run measures the integrator drift between four-period averages from 8 us on, as the post
-* script does. Run 2 steps 2 mV towards the balance. Later runs take a false-position step inside a
-* bracket once the drift has changed sign, and otherwise a secant step of at most 2 mV, so that no
-* preset can run the chain into saturation, where the drift no longer answers the preset.
+* Three 4 us runs. The duty settles within 0.5 us of the release, so each run measures the
+* integrator drift between four-period averages from 2 us on, as the post script does. Run 2
+* steps 2 mV towards the balance. Run 3 takes a false-position step inside a bracket once the
+* drift has changed sign, and otherwise a secant step of at most 2 mV, so that no preset can run
+* the chain into saturation, where the drift no longer answers the preset.
 set bracketed = 0
-foreach pass 1 2 3 4
+foreach pass 1 2 3
   echo "integrator_preset_$pass = $preset"
   alter @vpreset[pwl] = [ 0 $natural 2n $natural 10n $preset ]
-  tran 0.5n 12u 0 1n
+  tran 0.5n 4u 0 2n
   let vdiff = v(outp) - v(outn)
   let integrator = v(xdut.xocl.ctrl) - v(vcm)
   let vocm = (v(outp) + v(outn))/2
   let vref = v(vcm)
-  meas tran early avg integrator from=8u to=8.977516u
-  meas tran late avg integrator from=11.022484u to=12u
+  meas tran early avg integrator from=2u to=2.977516u
+  meas tran late avg integrator from=3.022484u to=4u
   wrdata limit_$pass$dat vdiff integrator vocm vref
-  let drift = (late - early)/3.022484u
+  let drift = (late - early)/1.022484u
   set drift = $&drift
   echo "integrator_drift_$pass = $drift"
 
@@ -121,9 +122,9 @@ foreach pass 1 2 3 4
 end
 
 * SUPPLY POWER OVER THE WINDOW
-meas tran idd avg i(vdd) from=4u to=12u
-meas tran iload avg i(vload) from=4u to=12u
-meas tran vsupply avg v(vdd) from=4u to=12u
+meas tran idd avg i(vdd) from=1u to=4u
+meas tran iload avg i(vload) from=1u to=4u
+meas tran vsupply avg v(vdd) from=1u to=4u
 let power = -idd*vsupply*1e6
 let loadpower = -iload*vsupply*1e6
 echo "power_uw = $&power"

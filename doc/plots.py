@@ -20,8 +20,8 @@ from kadlim.wave import duty_cycle, peak_to_peak
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 IF_PERIOD = 244.379e-9
 RSSI_SETTLE = 3e-6
-LIMIT_PASSES = 4
-LIMIT_WINDOW = (4e-6, 12e-6)            # the limit figures' window
+LIMIT_PASSES = 3
+LIMIT_WINDOW = (1e-6, 4e-6)             # the limit figures' window
 LIMIT_SHOWN = 4                         # IF periods drawn, ending at the window's end
 STARTUP_RAMP = 10e-6
 STARTUP_SHOWN = 100e-6                  # unless settling takes longer

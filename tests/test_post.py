@@ -68,7 +68,8 @@ def preset_runs(folder, runs, ripple=0.0, shift=0.0):
 def test_limit_balance(tmp_path):
     # preset runs: duties 55, 45 and 52 %, integrator drift 0, -2 and +0.5 V/s
     preset_runs(tmp_path, [(0.55, 0.0), (0.45, -2.0), (0.52, 0.5)], shift=0.02)
-    result, figures = post(tmp_path, "limit", "--passes", "3", "--drift-start", "6e-6")
+    result, figures = post(tmp_path, "limit", "--passes", "3", "--start", "4e-6", "--stop", "12e-6",
+                           "--drift-start", "6e-6")
     assert result.returncode == 0, result.stderr
     assert figures["duty_pct"] == pytest.approx(52.0, abs=0.05)
     assert figures["integrator_drift_uv_per_us"] == pytest.approx(0.5, rel=0.01)
@@ -304,8 +305,8 @@ def test_operating_point_flag(tmp_path, log, passes):
 def test_limit_balance_drift_periods(tmp_path):
     # four-period ends, as the deck takes them, read the same drift as one-period ends
     preset_runs(tmp_path, [(0.55, 0.0), (0.45, -2.0), (0.52, 0.5)], ripple=0.01)
-    result, figures = post(tmp_path, "limit", "--passes", "3", "--drift-start", "8e-6",
-                           "--drift-periods", "4")
+    result, figures = post(tmp_path, "limit", "--passes", "3", "--start", "4e-6", "--stop", "12e-6",
+                           "--drift-start", "8e-6", "--drift-periods", "4")
     assert result.returncode == 0, result.stderr
     assert figures["integrator_drift_uv_per_us"] == pytest.approx(0.5, rel=0.01)
     assert figures["duty_residual_pct"] == pytest.approx(-2.5, abs=0.05)

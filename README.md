@@ -84,7 +84,7 @@ iref is 2 uA at 27 C and proportional to absolute temperature. The testbenches s
 
 | Testbench | What it runs | Figures |
 |---|---|---|
-| `benches/limit.sp` | 1 mV peak at 4.092 MHz, four 12 us runs with the integrator preset to the tone-on balance, last 8 us measured | vpp_mv, duty_pct, power_uw, duty_residual_pct |
+| `benches/limit.sp` | 1 mV peak at 4.092 MHz, three 4 us runs with the integrator preset to the tone-on balance, the last 3 us of the third measured | vpp_mv, duty_pct, power_uw, duty_residual_pct |
 | `benches/ac.sp` | .ac of the whole chain, offset loop closed | gain_db, f_low_khz, f_high_mhz |
 | `benches/rssi.sp` | seven levels from 0.316 mV to 316 mV, averaged over whole cycles after 3 us | conformity_db, conformity_ext_db, slope_mv_per_db, intercept_dbv |
 | `benches/offset.sp` | zero input, operating point, 2 us of transient; fails on a transient operating point | vout_mv |

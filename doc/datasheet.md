@@ -64,7 +64,7 @@ Unless noted, each figure comes from the whole `signoff run signoff/kadlim.toml`
 | Power | 1.8 V, 27 C, with iref | | 349 | | uW | extracted stage |
 | Start-up | 10 us supply ramp, 2 mV at the input | 21.3 | 28.5 | 40.4 | us | extracted stage |
 | Start-up over mismatch | 12 samples at ss_cold and at ss_hot | 11.2 | | 88.5 | us | extracted stage |
-| Output offset over mismatch | zero input, 40 samples at ss_cold and at ss_hot | -13.7 | | 8.2 | mV | extracted stage, 79 of 80 samples |
+| Output offset over mismatch | zero input, 1.6 V, slow devices with resistors and capacitors high, 40 samples at -40 C and 40 at 85 C | -13.7 | | 8.2 | mV | extracted stage, 79 of 80 samples |
 | CMFB phase margin | stage 4 | 64.7 | 69.2 | 73.8 | deg | extracted stage |
 | Offset-loop phase margin | | 84.0 | 84.9 | 86.0 | deg | extracted stage |
 | Stage pole | one drawn stage loaded by the next, tt, ss_hot, ff_cold | 34.0 | 37.5 | 40.2 | MHz | extracted stage, signoff/kadlim_stage.toml |

@@ -31,3 +31,17 @@ The limit testbench measures the swing and duty cycle at the offset loop's tone-
 | ff_hot | 48.16 | 0.0001 | 598.5 | +4.9 |
 
 The free-running check is a scratch deck made from the same run folder, with the hold released at the natural operating point and 40 us of tone.
+
+## Three short runs
+
+The four 12 us runs took 4 to 7 minutes a run and were about three quarters of the whole CI time. Their time steps were set by the 1 ns step limit alone (4,042 points for 4 us in a scratch deck made from the run folder), and the duty settles within 0.5 us of the release, so the runs can be far shorter. The deck now makes three runs of 4 us at a 2 ns step limit. Each reads its drift between four-period averages from 2 us on, and the figures are taken over the last 3 us of the third run.
+
+`signoff sim signoff/kadlim.toml limit --corner tt` on the extracted stage, nominal devices, otherwise idle machine:
+
+| Runs | Step limit | Wall time | Duty, % | Swing, mV pp | Duty residual, % |
+|---|---|---|---|---|---|
+| four of 12 us | 1 ns | 4 min 40 s | 48.629 | 553.96 | -0.0004 |
+| three of 4 us | 1 ns | 2 min 0 s | 48.629 | 553.76 | -0.0004 |
+| three of 4 us | 2 ns | 58 s | 48.630 | 554.63 | 0.00006 |
+
+At 1 ns the three short runs still took 43% of the old time, so the step limit was raised too. The swing moves by 0.16% because the peaks are sampled more coarsely.
