@@ -5,7 +5,7 @@
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
 biref vdd iref i = 2u*(temper+273.15)/300.15
-xbias vdd 0 iref vbn vbnc vbpc vcm vbo kadlim_bias
+xbias vdd 0 iref vbn vbnc vbpc vcm vbo senseref vbp kadlim_bias
 xrssi vdd 0 isum rssi vbn vbnc kadlim_rssi
 
 * SOURCE
@@ -16,8 +16,8 @@ rsn sn inn 10k
 
 * STAGE AND ITS LOAD
 * the load is a second stage, as in the chain, so the outputs carry its input and rectifier
-xdut vdd 0 inp inn outp outn dutfp dutfn isum vcm vbn vbnc vbpc kadlim_stage
-xnext vdd 0 outp outn nextp nextn nextfp nextfn isum vcm vbn vbnc vbpc kadlim_stage
+xdut vdd 0 inp inn outp outn dutfp dutfn isum vcm vbn vbnc vbpc senseref vbp kadlim_stage
+xnext vdd 0 outp outn nextp nextn nextfp nextfn isum vcm vbn vbnc vbpc senseref vbp kadlim_stage
 
 .control
 set num_threads=1

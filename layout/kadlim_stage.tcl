@@ -9,9 +9,7 @@ set sizes {
     fold        {w 24   l 2    nf 4}
     cascode     {w 24   l 0.5  nf 4}
     load        {w 6    l 1.5  nf 4}
-    replica     {w 2    l 3.25 nf 1}
-    replica_top {w 2    l 2    nf 1}
-    cmfb_tail   {w 2    l 2    nf 1}
+    cmfb_tail   {w 2    l 4    nf 1}
     cmfb_pair   {w 4    l 1    nf 2}
     cmfb_mirror {w 1    l 2    nf 1}
     rect_in     {w 1    l 0.25 nf 1}
@@ -21,8 +19,6 @@ set sizes {
     r_tail      {w 0.69 l 9.49   legs 1}
     r_degen     {w 0.69 l 30.69}
     r_sense     {w 0.69 l 24.33}
-    r_ref       {w 0.69 l 205.59 legs 15}
-    r_refsense  {w 0.69 l 329.61 legs 22}
 }
 
 proc size {name key} { return [dict get $::sizes $name $key] }
@@ -540,16 +536,10 @@ mos rect_pair $nfet rect_in 2 {grc 0}
 mos rect_ref $nfet rect_ref 1 {topc 0}
 mos rect_cas $nfet rect_cas 1 {grc 0}
 mos rect_sink $nfet rect_sink 1
-if {[size replica_top w] != [size cmfb_tail w] || [size replica_top l] != [size cmfb_tail l]} {
-    error "replica_top and cmfb_tail share one diffusion and must be the same size"
-}
-mos cmfb_top $pfet replica_top 2
+mos cmfb_top $pfet cmfb_tail 1
 mos cmfb_pair $pfet cmfb_pair [expr {2*[size cmfb_pair nf]}]
 mos cmfb_mirror $nfet cmfb_mirror 2
-mos replica $nfet replica 1
 resistor tail_res r_tail
-resistor refsense r_refsense {grc 0}
-resistor ref r_ref
 degeneration_row degen
 
 # PLACEMENT
@@ -599,20 +589,16 @@ place cmfb_top [expr {[ring_edge fold right] + $gap + [half_width cmfb_top]}] [c
 place cmfb_pair [expr {max([ring_edge fold right], [ring_edge cascode_p right]) + 0.18 + $nwell_space + 0.4 + [half_width cmfb_pair]}] \
     [expr {[ring_edge cmfb_top bottom] - 0.18 - $nwell_space - 0.4 - [half_height cmfb_pair]}]
 place cmfb_mirror [expr {[ring_edge rect_ref right] + $gap + [half_width cmfb_mirror]}] $y_load
-right_of replica cmfb_mirror $gap
 
-# replica resistors in one row under the cell, their rings shared
 set strip_top [expr {min([ring_edge tail_sink3 bottom], [ring_edge degen bottom], [ring_edge tail_res bottom]) - $well_gap}]
-place refsense [expr {[ring_edge tail_res left] + [half_width refsense]}] [expr {$strip_top - [half_height refsense]}]
-place ref [expr {[ring_edge refsense right] - $bar + [half_width ref]}] [expr {$strip_top - [half_height ref]}]
 
 set left_edge [expr {[ring_edge tail_res left] - 1.0}]
-set right_edge [expr {max([ring_edge replica right], [ring_edge ref right]) + 1.8}]
-set vss_rail [expr {[ring_edge refsense bottom] - 0.8}]
+set right_edge [expr {max([ring_edge cmfb_mirror right], [ring_edge cmfb_pair right] + 0.35, [ring_edge cmfb_top right]) + 1.8}]
+set vss_rail $strip_top
 set vdd_rail [expr {[ring_edge fold top] + 0.6}]
 
 # WELLS
-# One n-well over both cascodes, and a strip between the folding sources and the replica load
+# One n-well over both cascodes, and a strip between the folding sources and the CMFB tail
 proc well_over {cells} {
     set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
     foreach cell $cells {
@@ -630,7 +616,6 @@ paint_box nwell [ring_edge fold right] [expr {[ring_edge cmfb_top bottom] - 0.18
 # GUARD RINGS
 bridge pair load_n1 $y_load
 bridge rect_ref cmfb_mirror $y_load
-bridge cmfb_mirror replica $y_load
 bridge_down pair tail_cas [expr {[ring_edge pair left] + 1.0}]
 bridge_down tail_cas tail_sink1 [expr {[ring_edge pair left] + 1.0}]
 bridge fold cmfb_top [centre_y fold]
@@ -865,51 +850,22 @@ spine [stripe_x cmfb_mirror 2] [list $vgp_p $vgp_m]
 set vss_m [strap cmfb_mirror 1 -0.2 {} [stripe_x rect_sink 1]]
 spine [stripe_x rect_sink 1] [list $vss_m $vss_sink $vss_rail]
 
-# REPLICA LOAD AND CMFB TAIL
-# M12 (diode) and M13 (tail source) share the vdd stripe and one gate line
-tie_gate cmfb_top top 1 2
-paint_box metal1 [gate_x cmfb_top top 0] [expr {[gate_y cmfb_top top] - 0.1}] \
-    [gate_x cmfb_top top 1] [expr {[gate_y cmfb_top top] + 0.1}]
-set vdd_top [strap cmfb_top 1 0.6]
-spine [stripe_x cmfb_top 1] [list $vdd_top $vdd_rail]
+# CMFB TAIL
+# The vgp spine passes over the long device's vdd stripe, so vdd climbs halfway between them
+set x [expr {([stripe_x cmfb_top 0] + [stripe_x cmfb_pair 2])/2.0}]
+set vdd_top [strap cmfb_top 1 0.6 $x]
+spine $x [list $vdd_top $vdd_rail]
 set ctail_t [strap cmfb_top 0 -0.6]
 spine [stripe_x cmfb_top 0] [list $ctail_t $ctail_p]
-set rdrain_t [gate_y cmfb_top top]
-via1 [stripe_x cmfb_top 2] $rdrain_t
-set rdrain_r [strap replica 0 0.3]
-m2h $rdrain_t [stripe_x cmfb_top 2] [stripe_x replica 0]
-spine [stripe_x replica 0] [list $rdrain_r $rdrain_t]
+set vbp_bar [gates cmfb_top 0 top]
+label_at vbp metal2 [gate_x cmfb_top top 0] $vbp_bar
 
-set rsource_r [strap replica 1 -0.3]
-set vcm_r [gates replica 0 bottom]
-set vcm_track [expr {[ring_edge replica bottom] - 0.5}]
+# COMMON-MODE REFERENCE PINS
+set vcm_track [expr {[ring_edge cmfb_mirror bottom] - 0.5}]
 m2v [gate_x rect_ref bottom 0] $vcm_ref $vcm_track
-m2v [gate_x replica bottom 0] $vcm_r $vcm_track
-m2h $vcm_track [gate_x rect_ref bottom 0] [gate_x replica bottom 0]
+m2h $vcm_track [gate_x rect_ref bottom 0] [expr {[gate_x rect_ref bottom 0] + 1.2}]
 label_at vcm metal2 [expr {[gate_x rect_ref bottom 0] + 1.0}] $vcm_track
-
-# REPLICA RESISTORS
-# refsense runs from vss to senseref, ref from senseref to rsource
-lassign [snake_end refsense first] x y
-contact_via $x $y
-m2v $x $y $vss_rail
-lassign [snake_end refsense last] x_a y_a
-contact_via $x_a $y_a
-lassign [snake_end ref first] x_b y_b
-contact_via $x_b $y_b
-set senseref_track [expr {$vss_rail + 0.6}]
-m2v $x_a $y_a $senseref_track
-m2v $x_b $y_b $senseref_track
-set senseref_x [expr {$right_edge - 0.5}]
-m2h $senseref_track $x_a $senseref_x
-spine $senseref_x [list $senseref_track $senseref_bar]
-m2h $senseref_bar [gate_x cmfb_pair bottom 1] $senseref_x
-lassign [snake_end ref last] x y
-contact_via $x $y
-set rsource_x [expr {$right_edge - 1.2}]
-m2h $y $x $rsource_x
-spine $rsource_x [list $y $rsource_r]
-m2h $rsource_r [stripe_x replica 1] $rsource_x
+label_at senseref metal2 [gate_x cmfb_pair bottom 1] $senseref_bar
 
 # SUPPLY TIES
 lassign [ring_tap pair left [centre_y pair]] x y_pair
@@ -918,9 +874,6 @@ lassign [ring_tap tail_res left [centre_y tail_res]] x y_res
 m2h $y_res $left_edge $x
 lassign [end_xy tail_res 0] x y_foot
 spine $left_edge [list $vss_rail $y_foot $y_res $y_pair]
-lassign [snake_end refsense first] x y
-lassign [ring_tap refsense bottom [expr {$x + 1.0}]] x y
-m2v $x $y $vss_rail
 # rect_ref's drain climbs beside the CMFB pair to the vdd rail
 set x [expr {[ring_edge cmfb_pair right] + 0.35}]
 m2h $vdd_ref [stripe_x rect_ref 1] $x

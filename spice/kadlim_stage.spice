@@ -1,5 +1,5 @@
 * kadlim_stage
-.subckt kadlim_stage vdd vss inp inn outp outn foldp foldn isum vcm vbn vbnc vbpc
+.subckt kadlim_stage vdd vss inp inn outp outn foldp foldn isum vcm vbn vbnc vbpc senseref vbp
 
 * INPUT PAIR AND TAIL
 * 20 um2 of gate each for offset and flicker noise, weak inversion for gm/Id near 24
@@ -32,17 +32,12 @@ Xr2 loadp sense vss sky130_fd_pr__res_high_po w=0.69 l=30.69
 * 12 kOhm, carries both load currents, so sense moves with the common mode alone
 Xr3 sense vss vss sky130_fd_pr__res_high_po w=0.69 l=24.33
 
-* COMMON-MODE REFERENCE
-* load replica at 1/6.5 of the current, one finger 6.5 times longer and resistors 6.5 times larger.
-* Every stage and replica resistor has the same width, so their ratio holds over the corners.
-Xm11 rdrain vcm rsource vss sky130_fd_pr__nfet_01v8 w=2 l=3.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xr4 rsource senseref vss sky130_fd_pr__res_high_po w=0.69 l=205.59
-Xr5 senseref vss vss sky130_fd_pr__res_high_po w=0.69 l=329.61
-Xm12 rdrain rdrain vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
 * COMMON-MODE FEEDBACK
-* five-transistor amplifier driving the folding-source gates, whose capacitance is the dominant pole
-Xm13 ctail rdrain vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* five-transistor amplifier driving the folding-source gates, whose capacitance is the dominant pole.
+* senseref and the tail gate vbp come from the load replica in kadlim_bias, which all seven stages share.
+* The tail runs at half the unit density (0.46 uA at tt), because every other pole of the loop moves
+* with its current and the phase margin rises.
+Xm13 ctail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * body tied to source, because pfet_01v8 needs over 1 V of gate drive here
 Xm14 cmdiode sense ctail ctail sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xm15 vgp senseref ctail ctail sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

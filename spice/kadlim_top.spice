@@ -2,19 +2,19 @@
 .subckt kadlim_top vdd vss inp inn outp outn rssi vcm iref
 
 * BIAS
-Xbias vdd vss iref vbn vbnc vbpc vcm vbo kadlim_bias
+Xbias vdd vss iref vbn vbnc vbpc vcm vbo senseref vbp kadlim_bias
 
 * INPUT RECTIFIER
 Xrect0 vdd vss inp inn vcm isum vbn vbnc kadlim_rect_input
 
 * GAIN STAGES
-Xs1 vdd vss inp inn o1p o1n f1p f1n isum vcm vbn vbnc vbpc kadlim_stage
-Xs2 vdd vss o1p o1n o2p o2n f2p f2n isum vcm vbn vbnc vbpc kadlim_stage
-Xs3 vdd vss o2p o2n o3p o3n f3p f3n isum vcm vbn vbnc vbpc kadlim_stage
-Xs4 vdd vss o3p o3n o4p o4n f4p f4n isum vcm vbn vbnc vbpc kadlim_stage
-Xs5 vdd vss o4p o4n o5p o5n f5p f5n isum vcm vbn vbnc vbpc kadlim_stage
-Xs6 vdd vss o5p o5n o6p o6n f6p f6n isum vcm vbn vbnc vbpc kadlim_stage
-Xs7 vdd vss o6p o6n outp outn f7p f7n isum vcm vbn vbnc vbpc kadlim_stage
+Xs1 vdd vss inp inn o1p o1n f1p f1n isum vcm vbn vbnc vbpc senseref vbp kadlim_stage
+Xs2 vdd vss o1p o1n o2p o2n f2p f2n isum vcm vbn vbnc vbpc senseref vbp kadlim_stage
+Xs3 vdd vss o2p o2n o3p o3n f3p f3n isum vcm vbn vbnc vbpc senseref vbp kadlim_stage
+Xs4 vdd vss o3p o3n o4p o4n f4p f4n isum vcm vbn vbnc vbpc senseref vbp kadlim_stage
+Xs5 vdd vss o4p o4n o5p o5n f5p f5n isum vcm vbn vbnc vbpc senseref vbp kadlim_stage
+Xs6 vdd vss o5p o5n o6p o6n f6p f6n isum vcm vbn vbnc vbpc senseref vbp kadlim_stage
+Xs7 vdd vss o6p o6n outp outn f7p f7n isum vcm vbn vbnc vbpc senseref vbp kadlim_stage
 
 * OFFSET LOOP
 Xocl vdd vss outp outn f1p f1n vcm vbo vbn vbnc kadlim_ocl

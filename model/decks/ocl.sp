@@ -1,7 +1,7 @@
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
 biref vdd iref i = 2u*(temper+273.15)/300.15
-xbias vdd 0 iref vbn vbnc vbpc vcm vbo kadlim_bias
+xbias vdd 0 iref vbn vbnc vbpc vcm vbo senseref vbp kadlim_bias
 
 * SENSE INPUTS
 vdrive drive 0 dc 0

@@ -1,7 +1,7 @@
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
 biref vdd iref i = 2u*(temper+273.15)/300.15
-xbias vdd 0 iref vbn vbnc vbpc vcm vbo kadlim_bias
+xbias vdd 0 iref vbn vbnc vbpc vcm vbo senseref vbp kadlim_bias
 xrssi vdd 0 isum rssi vbn vbnc kadlim_rssi
 
 * DRIVE
@@ -12,9 +12,9 @@ en inn vcm drive 0 -0.5
 * THREE STAGES
 * The first sees its input at vcm, like stage 1. The second sees a stage's output, like
 * stages 2 to 7, and the third loads it.
-xfirst vdd 0 inp inn o1p o1n f1p f1n isum vcm vbn vbnc vbpc kadlim_stage
-xsecond vdd 0 o1p o1n o2p o2n f2p f2n isum vcm vbn vbnc vbpc kadlim_stage
-xthird vdd 0 o2p o2n o3p o3n f3p f3n isum vcm vbn vbnc vbpc kadlim_stage
+xfirst vdd 0 inp inn o1p o1n f1p f1n isum vcm vbn vbnc vbpc senseref vbp kadlim_stage
+xsecond vdd 0 o1p o1n o2p o2n f2p f2n isum vcm vbn vbnc vbpc senseref vbp kadlim_stage
+xthird vdd 0 o2p o2n o3p o3n f3p f3n isum vcm vbn vbnc vbpc senseref vbp kadlim_stage
 
 * FOLDING-NODE INJECTION
 * sinks the current from f1p and returns it into f1n, as the feedback pair does
