@@ -17,6 +17,11 @@ vsn sn vcm dc {-input_dc/2}
 rsp sp inp 10k
 rsn sn inn 10k
 
+* INTEGRATION
+* Gear, because under the trapezoidal rule i(vdd) alternates from one time point to the next long
+* after the outputs have settled, by up to 12%, and the 5% current condition never holds.
+.option method=gear
+
 * LOAD
 vload vload 0 {vdd}
 xloadp outp 0 0 vload vload demodp sky130_fd_sc_hd__inv_1
