@@ -31,3 +31,7 @@ With the follower OTA and the stage's higher CMFB loop gain, the offset row has 
 With the extracted stage in the chain, `signoff run` finds no operating point in one sample, ss_cold at -40 C sample 32, and the row has no value. The same sample at 1.5 V falls back too. The other 79 samples lie within -13.7 to +8.2 mV. The fallback is the same with the OTA input devices at L=2 and at L=4, so it comes with the extracted stage, not the OTA. It is listed in signoff/pending.
 
 The three recorded attempts on this row are the vbnc sizes and the solver options above (first cut), the held-integrator search (not kept), and the redesigned stage with the follower OTA, which converges in 80 of 80 samples on the schematic and in 79 of 80 with the extracted stage.
+
+## With the shared common-mode line
+
+With senseref and vbp from the bias and the CMFB tails at half current, `signoff sim signoff/kadlim.toml offset -j 2` (extracted stage) finds a true operating point in all 80 samples of the offset row, within -13.8 to +17.2 mV (-40 C: -13.8 to +15.5 mV, 85 C: -12.8 to +17.2 mV, sigma 5.3 and 5.5 mV). The stretch row at 1.5 V converges in all 80 as well, within -12.5 to +18.8 mV. Sample 32 at -40 C now converges. We have not found why, so the fallback may come back with the next small change, and every bench still rejects it.
