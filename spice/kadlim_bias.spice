@@ -36,8 +36,8 @@ Xc1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 * The tap between the resistors is senseref of all seven CMFBs. 2 pF puts its pole near 1 MHz, under
 * the common-mode ripple at twice the IF that their pairs couple back onto the line.
 Xc2 senseref vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-* vbp also biases the seven CMFB tails across the row. It is held to vdd, the PMOS sources' rail:
-* to vss, the supply ramp rang through it and the start-up current never settled.
+* vbp also biases the seven CMFB tails across the row. It is held to vdd, so the gate follows
+* the PMOS sources through a supply step.
 Xc3 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * OFFSET-LOOP TAIL GATE
