@@ -11,3 +11,5 @@ The missed samples had settled. Their differential output and common mode were f
 benches/startup.sp integrates with Gear (`.option method=gear`). The three settling conditions are unchanged. The same deck under Gear gives a flat supply current at the mean of the two alternating values, and the sample settles in 37.8 us.
 
 With the drawn stage extracted, `signoff sim signoff/kadlim.toml startup` now reads 21.4 to 40.4 us at the five corners with nominal devices and 6.3 to 146.8 us over the 24 mismatch samples (ss_cold sample 12 is the slowest, set by the differential output). The supply current of every sample we read back is flat to under 1 nA after 200 us.
+
+As a control, the nominal ss_hot deck, the 12 ss_hot samples and ss_cold sample 12 were run again from the same run folders without the Gear line. Every one settles within 0.2 us of its Gear figure, and i(vdd) after 200 us still jumps by 0.02 to 3.3% from point to point (ss_hot sample 6 the largest). On this netlist none of that crosses the 5% band, but it did on the netlists before, so the row's pass under the trapezoidal rule would rest on chance.
