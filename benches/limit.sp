@@ -6,7 +6,8 @@ vdd vdd 0 {vdd}
 * iref_ptat=0 holds the reference at a constant 2 uA, for the crossings run
 .param iref_ptat=1
 biref vdd iref i = 2u*(1 + {iref_ptat}*((temper+273.15)/300.15 - 1))
-xdut vdd 0 inp inn outp outn rssi vcm iref kadlim_top
+vlogic vlogic 0 {vdd}
+xdut vdd 0 vlogic inp inn outp outn dinp dinn rssi vcm iref kadlim_top
 
 * SOURCE
 * 1 mV peak differential at 4.092 MHz, referred to vcm through 10 kOhm a side
@@ -19,8 +20,8 @@ rsn sn inn 10k
 
 * LOAD
 vload vload 0 {vdd}
-xloadp outp 0 0 vload vload demodp sky130_fd_sc_hd__inv_1
-xloadn outn 0 0 vload vload demodn sky130_fd_sc_hd__inv_1
+xloadp dinp 0 0 vload vload demodp sky130_fd_sc_hd__inv_1
+xloadn dinn 0 0 vload vload demodn sky130_fd_sc_hd__inv_1
 
 * INTEGRATOR PRESET
 * The operating point settles the offset loop for zero tone, but the tone-on balance can sit elsewhere.
@@ -40,7 +41,8 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 set dat = .dat
-save v(outp) v(outn) v(xdut.xocl.ctrl) v(vcm) v(vdd) i(vdd) i(vload)
+save v(outp) v(outn) v(xdut.xocl.ctrl) v(vcm) v(vdd) i(vdd) i(vload) i(vlogic)
+save v(dinp) v(dinn) v(demodp) v(demodn) v(vload)
 
 * NATURAL OPERATING POINT
 op
@@ -66,7 +68,12 @@ foreach pass 1 2 3
   let vref = v(vcm)
   meas tran early avg integrator from=2u to=2.977516u
   meas tran late avg integrator from=3.022484u to=4u
-  wrdata limit_$pass$dat vdiff integrator vocm vref
+  let slicep = v(dinp)
+  let slicen = v(dinn)
+  let logicp = v(demodp)
+  let logicn = v(demodn)
+  let rail = v(vload)
+  wrdata limit_$pass$dat vdiff integrator vocm vref slicep slicen logicp logicn rail
   let drift = (late - early)/1.022484u
   set drift = $&drift
   echo "integrator_drift_$pass = $drift"
@@ -124,10 +131,13 @@ end
 * SUPPLY POWER OVER THE WINDOW
 meas tran idd avg i(vdd) from=1u to=4u
 meas tran iload avg i(vload) from=1u to=4u
+meas tran ilogic avg i(vlogic) from=1u to=4u
 meas tran vsupply avg v(vdd) from=1u to=4u
-let power = -idd*vsupply*1e6
+let power = -(idd + ilogic)*vsupply*1e6
+let logicpower = -ilogic*vsupply*1e6
 let loadpower = -iload*vsupply*1e6
 echo "power_uw = $&power"
 echo "load_power_uw = $&loadpower"
+echo "logic_power_uw = $&logicpower"
 .endc
 .end

@@ -6,7 +6,8 @@ vdd vdd 0 {vdd}
 * iref_ptat=0 holds the reference at a constant 2 uA, for the crossings run
 .param iref_ptat=1
 biref vdd iref i = 2u*(1 + {iref_ptat}*((temper+273.15)/300.15 - 1))
-xdut vdd 0 inp inn outp outn rssi vcm iref kadlim_top
+vlogic vlogic 0 {vdd}
+xdut vdd 0 vlogic inp inn outp outn dinp dinn rssi vcm iref kadlim_top
 
 * SOURCE
 rsp vcm inp 10k
@@ -14,8 +15,8 @@ rsn vcm inn 10k
 
 * LOAD
 vload vload 0 {vdd}
-xloadp outp 0 0 vload vload demodp sky130_fd_sc_hd__inv_1
-xloadn outn 0 0 vload vload demodn sky130_fd_sc_hd__inv_1
+xloadp dinp 0 0 vload vload demodp sky130_fd_sc_hd__inv_1
+xloadn dinn 0 0 vload vload demodn sky130_fd_sc_hd__inv_1
 
 * LOOP PROBE
 * The loop gain comes from the impedance at the integrator node with the loop working and

@@ -1,5 +1,5 @@
 * kadlim_top
-.subckt kadlim_top vdd vss inp inn outp outn rssi vcm iref
+.subckt kadlim_top vdd vss vlogic inp inn outp outn dinp dinn rssi vcm iref
 
 * BIAS
 Xbias vdd vss iref vbn vbnc vbpc vcm vbo kadlim_bias
@@ -18,6 +18,9 @@ Xs7 vdd vss o6p o6n outp outn f7p f7n isum vcm vbn vbnc vbpc kadlim_stage
 
 * OFFSET LOOP
 Xocl vdd vss outp outn f1p f1n vcm vbo vbn vbnc kadlim_ocl
+
+* DEMODULATOR INTERFACE
+Xslice vlogic vss outp outn dinp dinn vbn kadlim_slice
 
 * RSSI
 Xrssi vdd vss isum rssi vbn vbnc kadlim_rssi

@@ -1,7 +1,8 @@
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
 biref vdd iref i = 2u*(temper+273.15)/300.15
-xdut vdd 0 inp inn outp outn rssi vcm iref kadlim_top
+vlogic vlogic 0 {vdd}
+xdut vdd 0 vlogic inp inn outp outn dinp dinn rssi vcm iref kadlim_top
 
 * SOURCE
 * one level a run, half the differential amplitude on each side
@@ -12,8 +13,8 @@ rsn sn inn 10k
 
 * LOAD
 vload vload 0 {vdd}
-xloadp outp 0 0 vload vload demodp sky130_fd_sc_hd__inv_1
-xloadn outn 0 0 vload vload demodn sky130_fd_sc_hd__inv_1
+xloadp dinp 0 0 vload vload demodp sky130_fd_sc_hd__inv_1
+xloadn dinn 0 0 vload vload demodn sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
