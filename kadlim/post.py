@@ -8,6 +8,8 @@ import numpy as np
 
 from kadlim import MeasureError
 from kadlim.log import check_operating_point
+from kadlim.logic import (crossing_errors, output_duty_pct, rail_distance_pct, supply_level,
+                          swing_pct, trip_point, worst_skew)
 from kadlim.loop import phase_margin
 from kadlim.noise import SOURCE_DENSITY, density_at, remove_source
 from kadlim.passband import passband
@@ -16,6 +18,7 @@ from kadlim.settle import Condition, settle_time
 from kadlim.table import read_table
 from kadlim.wave import balance_residual, drift_rate, duty_cycle, peak_to_peak, period_average
 
+LOGIC_COLUMNS = ("slicep", "slicen", "logicp", "logicn", "rail")
 RSSI_LEVELS_DBV = [-70.0 + 10.0 * step for step in range(7)]    # 0.316 mV to 316 mV peak
 
 
@@ -47,8 +50,10 @@ def limit(options):
         raise MeasureError("the balance needs at least three runs")
     duties, rates = [], []
     for run in range(1, options.passes + 1):
-        table = read_table(run_folder() / f"limit_{run}.dat",
-                           required=("time", "vdiff", "integrator", "vocm", "vref"))
+        columns = ("time", "vdiff", "integrator", "vocm", "vref")
+        if run == options.passes:
+            columns += LOGIC_COLUMNS
+        table = read_table(run_folder() / f"limit_{run}.dat", required=columns)
         time, vdiff = table["time"], table["vdiff"]
         duties.append(duty_cycle(time, vdiff, options.start, options.stop))
         rates.append(drift_rate(time, table["integrator"], options.period, options.drift_start,
@@ -59,7 +64,48 @@ def limit(options):
     residual = balance_residual(duties, rates)
     return [("vpp_mv", 1e3 * swing), ("duty_pct", duties[-1]),
             ("duty_residual_pct", residual), ("duty_balance_pct", duties[-1] + residual),
-            ("integrator_drift_uv_per_us", rates[-1]), ("cm_shift_mv", 1e3 * shift)], []
+            ("integrator_drift_uv_per_us", rates[-1]), ("cm_shift_mv", 1e3 * shift)
+            ] + logic_figures(table, options), []
+
+
+def logic_figures(table, options):
+    time, vdiff = table["time"], table["vdiff"]
+    start, stop = options.start, options.stop
+    supply = supply_level(time, table["rail"], start, stop)
+    outputs = [table["logicp"], table["logicn"]]
+
+    # the p input follows outp and the n input outn
+    inputs = [(table["slicep"], 1), (table["slicen"], -1)]
+    differences = []
+    for signal, sense in inputs:
+        rising, falling = crossing_errors(time, vdiff, signal, sense, supply, start, stop,
+                                          options.period)
+        differences.append(float(rising.mean() - falling.mean()))
+    return [("logic_rail_pct", rail_distance_pct(time, outputs, supply, start, stop)),
+            ("logic_duty_pct", output_duty_pct(time, outputs, supply, start, stop)),
+            ("logic_skew_ns", 1e9 * worst_skew(time, vdiff, inputs, supply, start, stop,
+                                               options.period)),
+            ("logic_edge_difference_ns", 1e9 * max(differences, key=abs))]
+
+
+def slice_trip(options):
+    table = read_table(run_folder() / "slice.dat", required=("slicep", "slicen", "supply"))
+    names = list(table)
+    sweep = table[names[0]]
+    supply = float(table["supply"].mean())
+    if not supply > 0:
+        raise MeasureError(f"logic supply {supply:g} V is not positive")
+
+    # the p side rises with the differential input and the n side falls
+    figures, trips, swings = [], [], []
+    for side, sense in (("p", 1), ("n", -1)):
+        trip, _ = trip_point(sweep, table[f"slice{side}"], supply)
+        swing = swing_pct(table[f"slice{side}"], supply, sense)
+        figures += [(f"trip_{side}_mv", 1e3 * trip), (f"swing_{side}_pct", swing)]
+        trips.append(1e3 * trip)
+        swings.append(swing)
+    figures += [("trip_mv", max(trips, key=abs)), ("swing_pct", min(swings))]
+    return figures, []
 
 
 def ac(options):
@@ -171,6 +217,10 @@ def parser():
                                   parents=[checked])
     command.add_argument("--frequency", type=float, default=4.092e6, help="IF, Hz")
     command.set_defaults(measure=ac)
+
+    command = commands.add_parser("slice", help="trip points of the slice comparators",
+                                  parents=[checked])
+    command.set_defaults(measure=slice_trip)
 
     command = commands.add_parser("rssi", help="RSSI line over seven input levels",
                                   parents=[checked])

@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tables import write_table
+from kadlim.table import read_table
+from tables import edges, write_table, zero_crossings
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -54,7 +55,21 @@ def test_limit(tmp_path):
     assert figures["duty_pct"] == pytest.approx(55.0, abs=0.05)
 
 
-def preset_runs(folder, runs, ripple=0.0, shift=0.0):
+def logic_columns(time, duty, delays=((1e-9, 1e-9), (1e-9, 1e-9)),
+                  levels=((0.0, 1.8), (0.0, 1.8)), supply=1.8):
+    # inputs switch a given time after the differential zeros, outputs are their inverses
+    rising, falling = zero_crossings(duty, stop=time[-1], period=PERIOD)
+    (prise, pfall), (nrise, nfall) = delays
+    (plow, phigh), (nlow, nhigh) = levels
+    ramp = 4e-9
+    return {"slicep": edges(time, rising + prise, falling + pfall, 0.0, supply, ramp),
+            "slicen": edges(time, falling + nrise, rising + nfall, 0.0, supply, ramp),
+            "logicp": edges(time, falling + pfall, rising + prise, plow, phigh, ramp),
+            "logicn": edges(time, rising + nfall, falling + nrise, nlow, nhigh, ramp),
+            "rail": supply + 0 * time}
+
+
+def preset_runs(folder, runs, ripple=0.0, shift=0.0, **logic):
     # integrator ramps at each run's drift; the output common mode sits shift above vcm
     for run, (duty, rate) in enumerate(runs, start=1):
         time, vdiff = tone(duty=duty)
@@ -62,7 +77,7 @@ def preset_runs(folder, runs, ripple=0.0, shift=0.0):
         common = reference + shift + 0.05 * np.sin(4 * np.pi * time / PERIOD)
         write_table(folder / f"limit_{run}.dat", time=time, vdiff=vdiff,
                     integrator=2e-3 + rate * time + ripple * np.sin(2 * np.pi * time / PERIOD),
-                    vocm=common, vref=reference)
+                    vocm=common, vref=reference, **logic_columns(time, duty, **logic))
 
 
 def test_limit_balance(tmp_path):
@@ -96,6 +111,61 @@ def test_limit_common_mode_missing(tmp_path):
     result, figures = post(tmp_path, "limit", "--passes", "3")
     assert failed(result, figures)
     assert "no column vref" in result.stderr
+
+
+# INVERTER PAIR
+
+LOGIC_CASES = [
+    # p side late on its falling edge, low 20 mV off ground; n side 50 mV short of the supply
+    (dict(delays=((0.0, 6e-9), (1e-9, 1e-9)), levels=((0.02, 1.8), (0.0, 1.75))),
+     {"logic_rail_pct": 2.778, "logic_duty_pct": 45.0 - 600 / 244.379,
+      "logic_skew_ns": 6.0, "logic_edge_difference_ns": -6.0}),
+    # the same with the n side the worse one
+    (dict(delays=((1e-9, 1e-9), (3e-9, 0.0)), levels=((0.09, 1.8), (0.0, 1.8))),
+     {"logic_rail_pct": 5.0, "logic_duty_pct": 55.0 + 300 / 244.379,
+      "logic_skew_ns": 3.0, "logic_edge_difference_ns": 3.0}),
+]
+
+
+@pytest.mark.parametrize("logic, expected", LOGIC_CASES)
+def test_limit_logic(tmp_path, logic, expected):
+    preset_runs(tmp_path, [(0.55, 0.0), (0.45, -2.0), (0.55, 0.5)], **logic)
+    result, figures = post(tmp_path, "limit", "--passes", "3")
+    assert result.returncode == 0, result.stderr
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, abs=0.02), name
+
+
+def test_limit_logic_missing_column(tmp_path):
+    preset_runs(tmp_path, [(0.55, 0.0), (0.45, -2.0), (0.55, 0.5)])
+    path = tmp_path / "limit_3.dat"
+    table = read_table(path)
+    del table["rail"]
+    write_table(path, **table)
+    result, figures = post(tmp_path, "limit", "--passes", "3")
+    assert failed(result, figures)
+    assert "no column rail" in result.stderr
+
+
+def test_limit_logic_truncated(tmp_path):
+    # the third run stops short of the window, which the earlier runs cover
+    preset_runs(tmp_path, [(0.55, 0.0), (0.45, -2.0), (0.55, 0.5)])
+    path = tmp_path / "limit_3.dat"
+    table = read_table(path)
+    keep = table["time"] <= 3e-6
+    write_table(path, **{name: values[keep] for name, values in table.items()})
+    result, figures = post(tmp_path, "limit", "--passes", "3")
+    assert failed(result, figures)
+    assert "before the window stop" in result.stderr
+
+
+def test_limit_logic_never_switches(tmp_path):
+    preset_runs(tmp_path, [(0.55, 0.0), (0.45, -2.0), (0.55, 0.5)])
+    path = tmp_path / "limit_3.dat"
+    table = read_table(path)
+    table["slicen"] = 0.3 + 0 * table["time"]
+    write_table(path, **table)
+    assert failed(*post(tmp_path, "limit", "--passes", "3"))
 
 
 def test_limit_balance_missing_run(tmp_path):
@@ -310,3 +380,63 @@ def test_limit_balance_drift_periods(tmp_path):
     assert result.returncode == 0, result.stderr
     assert figures["integrator_drift_uv_per_us"] == pytest.approx(0.5, rel=0.01)
     assert figures["duty_residual_pct"] == pytest.approx(-2.5, abs=0.05)
+
+
+# SLICE TRIP POINTS
+
+def slice_sweep(folder, trip_p=-3e-3, trip_n=2e-3, sense_n=-1, supply=1.8):
+    sweep = np.linspace(-50e-3, 50e-3, 2001)
+    write_table(folder / "slice.dat", **{"v-sweep": sweep},
+                slicep=supply / 2 * (1 + np.tanh((sweep - trip_p) / 1e-3)),
+                slicen=supply / 2 * (1 + sense_n * np.tanh((sweep - trip_n) / 1e-3)),
+                supply=supply + 0 * sweep)
+    shutil.copy(CASES / "clean.log", folder / "run.log")
+
+
+@pytest.mark.parametrize("trip_p, trip_n, worst", [(-3e-3, 2e-3, -3.0), (-2e-3, 3e-3, 3.0)])
+def test_slice(tmp_path, trip_p, trip_n, worst):
+    slice_sweep(tmp_path, trip_p, trip_n)
+    result, figures = post(tmp_path, "slice", "--operating-point")
+    assert result.returncode == 0, result.stderr
+    assert figures["trip_p_mv"] == pytest.approx(1e3 * trip_p, abs=0.01)
+    assert figures["trip_n_mv"] == pytest.approx(1e3 * trip_n, abs=0.01)
+    assert figures["trip_mv"] == pytest.approx(worst, abs=0.01)
+    assert figures["swing_pct"] == pytest.approx(100.0, abs=0.01)
+
+
+def test_slice_wrong_polarity(tmp_path):
+    # n side wired like the p side: it still trips, but swings the wrong way
+    slice_sweep(tmp_path, sense_n=1)
+    result, figures = post(tmp_path, "slice", "--operating-point")
+    assert result.returncode == 0, result.stderr
+    assert figures["swing_n_pct"] == pytest.approx(-100.0, abs=0.01)
+    assert figures["swing_pct"] == pytest.approx(-100.0, abs=0.01)
+
+
+def test_slice_fallback(tmp_path):
+    slice_sweep(tmp_path)
+    shutil.copy(CASES / "fallback.log", tmp_path / "run.log")
+    assert failed(*post(tmp_path, "slice", "--operating-point"))
+
+
+def test_slice_missing_column(tmp_path):
+    slice_sweep(tmp_path)
+    table = read_table(tmp_path / "slice.dat")
+    del table["slicen"]
+    write_table(tmp_path / "slice.dat", **table)
+    result, figures = post(tmp_path, "slice", "--operating-point")
+    assert failed(result, figures)
+    assert "no column slicen" in result.stderr
+
+
+def test_slice_cut_mid_row(tmp_path):
+    slice_sweep(tmp_path)
+    path = tmp_path / "slice.dat"
+    text = path.read_text()
+    path.write_text(text[:len(text) // 2 + 7])
+    assert failed(*post(tmp_path, "slice", "--operating-point"))
+
+
+def test_slice_never_switches(tmp_path):
+    slice_sweep(tmp_path, trip_n=80e-3)
+    assert failed(*post(tmp_path, "slice", "--operating-point"))
