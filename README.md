@@ -69,29 +69,32 @@ Run the tests and the sign-off:
 
 | Block | File | Ports |
 |---|---|---|
-| Gain stage, with CMFB and output rectifier | `spice/kadlim_stage.spice` | vdd vss inp inn outp outn foldp foldn isum vcm vbn vbnc vbpc |
+| Gain stage, with CMFB and output rectifier | `spice/kadlim_stage.spice` | vdd vss inp inn outp outn foldp foldn isum vcm vbn vbnc vbpc senseref vbp |
 | Full-wave rectifier | `spice/kadlim_rect.spice` | vdd vss inp inn vref isum vbn vbnc |
 | Input rectifier, 0.87 of the tail | `spice/kadlim_rect_input.spice` | vdd vss inp inn vref isum vbn vbnc |
-| Offset-cancellation loop | `spice/kadlim_ocl.spice` | vdd vss senp senn foldp foldn vcm vbo vbn vbnc |
-| Bias and common-mode reference | `spice/kadlim_bias.spice` | vdd vss iref vbn vbnc vbpc vcm vbo |
+| Offset-loop OTA with its input low-pass, beside stage 7 | `spice/kadlim_ota.spice` | vdd vss senp senn ctrl vcm vbo vbn |
+| Offset-loop integrator, feedback pair and standing-current return, beside stage 1 | `spice/kadlim_ocl.spice` | vdd vss ctrl foldp foldn vcm vbn |
+| Demodulator interface, two comparators into the inverter pair | `spice/kadlim_slice.spice` | vlogic vss outp outn dinp dinn vbn |
+| Bias, common-mode reference and the shared sense line | `spice/kadlim_bias.spice` | vdd vss iref vbn vbnc vbpc vcm vbo senseref vbp |
 | RSSI load and buffer | `spice/kadlim_rssi.spice` | vdd vss isum rssi vbn vbnc |
-| Chain, included by the testbenches | `spice/kadlim_top.spice` | vdd vss inp inn outp outn rssi vcm iref |
+| Chain, included by the testbenches | `spice/kadlim_top.spice` | vdd vss vlogic inp inn outp outn dinp dinn rssi vcm iref |
 | Behavioural model of the chain, Verilog-A | `model/*.va`, `model/kadlim_model.spice` | vdd vss inp inn outp outn rssi vcm |
 
-iref is 2 uA at 27 C and proportional to absolute temperature. The testbenches source it from vdd, drive the input through 10 kOhm per side referred to vcm, and load the last stage with a sky130_fd_sc_hd inverter pair on its own supply, whose power is reported apart (`load_power_uw`).
+iref is 2 uA at 27 C and proportional to absolute temperature. The testbenches source it from vdd, drive the input through 10 kOhm per side referred to vcm, and load kadlim_slice with a sky130_fd_sc_hd inverter pair on its own supply, whose power is reported apart (`load_power_uw`). The slice runs from vlogic, the inverters' rail, which each testbench feeds from its own source at vdd. Its current counts in Kadlim's power.
 
 ## Testbenches
 
 | Testbench | What it runs | Figures |
 |---|---|---|
-| `benches/limit.sp` | 1 mV peak at 4.092 MHz, three 4 us runs with the integrator preset to the tone-on balance, the last 3 us of the third measured | vpp_mv, duty_pct, power_uw, duty_residual_pct |
+| `benches/limit.sp` | 1 mV peak at 4.092 MHz, three 4 us runs with the integrator preset to the tone-on balance, the last 3 us of the third measured | vpp_mv, duty_pct, power_uw, duty_residual_pct, cm_shift_mv, and the inverter outputs' logic_rail_pct, logic_duty_pct and logic_skew_ns |
 | `benches/ac.sp` | .ac of the whole chain, offset loop closed | gain_db, f_low_khz, f_high_mhz |
 | `benches/rssi.sp` | seven levels from 0.316 mV to 316 mV, averaged over whole cycles after 3 us | conformity_db, conformity_ext_db, slope_mv_per_db, intercept_dbv |
 | `benches/offset.sp` | zero input, operating point, 2 us of transient; fails on a transient operating point | vout_mv |
 | `benches/noise.sp` | .noise at 4.092 MHz, input-referred | vn_nv |
 | `benches/cmfb.sp` | loop gain of stage 4's CMFB (Blackman impedance method at the folding-source gates) | pm_deg |
 | `benches/ocl.sp` | loop gain of the offset loop (Blackman impedance method at the integrator) | pm_deg |
-| `benches/startup.sp` | 10 us supply ramp, 2 mV DC at the input, 400 us at a step of at most 50 ns | settle_us |
+| `benches/startup.sp` | 10 us supply ramp, 2 mV DC at the input, 400 us at a step of at most 50 ns, Gear integration | settle_us |
+| `benches/slice.sp` | kadlim_slice alone with its bias, DC sweep of the differential input, two inverters on its outputs; fails on a transient operating point | trip_mv, swing_pct |
 | `model` (command) | `python3 -m kadlim.model bench`: block runs in `model/decks/`, model parameters, then the model and the transistor chain (`model/decks/chain_rssi.sp`, one run a level) at the RSSI bench's six levels, at tt | rssi_err_db, rect_law_error_na |
 
 The faults that signoff plants are listed as `[[fault]]` entries in `signoff/kadlim.toml` and `signoff/kadlim_stage.toml`, with their patches in `tests/cases/faults/`.
