@@ -17,7 +17,7 @@ from kadlim.rssi import fit_line, rssi_average
 from kadlim.table import read_table
 
 ROOT = Path(__file__).resolve().parent.parent
-MODULES = ("kadlim_stage", "kadlim_rect", "kadlim_ocl", "kadlim_rssi")
+MODULES = ("kadlim_stage", "kadlim_rect", "kadlim_ota", "kadlim_ocl", "kadlim_rssi")
 INVERTER = "sky130_fd_sc_hd__inv_1"
 
 IF_HZ = 4.092e6
@@ -230,12 +230,15 @@ def offset_loop(run, vfold, referral):
     limit, scale, _ = fit.tanh_limit(feedback[next(iter(feedback))], feedback["sink"])
     ac = run.table("ocl_ac.dat", required=("susceptance",))
     capacitance = float(np.median(ac["susceptance"] / (2 * math.pi * ac["frequency"])))
-    params = dict(ota_current=ota_current, ota_input=ota_input, ota_offset=ota_offset,
-                  capacitance=capacitance, feedback=limit / scale, feedback_range=scale,
-                  referral=referral)
-    figures = [("ocl_ota_na", 1e9 * ota_current), ("ocl_capacitance_pf", 1e12 * capacitance),
+    response = run.table("ocl_gm.dat", required=("gm",))
+    pole = fit.single_pole(response["frequency"], response["gm"])
+    ota = dict(ota_current=ota_current, ota_input=ota_input, ota_offset=ota_offset, pole=pole)
+    ocl = dict(capacitance=capacitance, feedback=limit / scale, feedback_range=scale,
+               referral=referral)
+    figures = [("ocl_ota_na", 1e9 * ota_current), ("ocl_ota_pole_khz", 1e-3 * pole),
+               ("ocl_capacitance_pf", 1e12 * capacitance),
                ("ocl_feedback_us", 1e6 * limit / scale), ("ocl_referral_mv_per_ua", 1e-3 * referral)]
-    return params, figures
+    return ota, ocl, figures
 
 
 def chain_cells(run):
@@ -291,10 +294,11 @@ def stop(handles):
 
 # MODEL RUNS
 
-def model_cards(stage_params, rect_cards, ocl_params, rssi_params):
+def model_cards(stage_params, rect_cards, ota_params, ocl_params, rssi_params):
     cards = [("stage", "kadlim_stage_va", stage_params), ("rect", "kadlim_rect_va", rect_cards["rect"]),
              ("rect_input", "kadlim_rect_va", rect_cards["rect_input"]),
-             ("ocl", "kadlim_ocl_va", ocl_params), ("rssi", "kadlim_rssi_va", rssi_params)]
+             ("ota", "kadlim_ota_va", ota_params), ("ocl", "kadlim_ocl_va", ocl_params),
+             ("rssi", "kadlim_rssi_va", rssi_params)]
     lines = []
     for name, module, params in cards:
         values = " ".join(f"{key}={value:.9g}" for key, value in params.items())
@@ -355,8 +359,8 @@ def characterise(run):
     rssi_params, vsum, figures = summing_load(run)
     stage_params, stage_figures, found = stage(run)
     rect_cards, rect_figures = rectifiers(run, vsum)
-    ocl_params, ocl_figures = offset_loop(run, found["vfold"], found["referral"])
-    cards = model_cards(stage_params, rect_cards, ocl_params, rssi_params)
+    ota_params, ocl_params, ocl_figures = offset_loop(run, found["vfold"], found["referral"])
+    cards = model_cards(stage_params, rect_cards, ota_params, ocl_params, rssi_params)
     figures += stage_figures + rect_figures + ocl_figures
     return cards, found["vcm"], figures
 

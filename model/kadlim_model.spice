@@ -1,6 +1,6 @@
 * kadlim_model
-* The chain of kadlim_top in Verilog-A modules. The model cards (stage, rect, rect_input, ocl,
-* rssi) are written by the model bench from block runs at the same corner.
+* The chain of kadlim_top in Verilog-A modules. The model cards (stage, rect, rect_input, ota,
+* ocl, rssi) are written by the model bench from block runs at the same corner.
 .subckt kadlim_model vdd vss inp inn outp outn rssi vcm
 
 * INPUT RECTIFIER
@@ -25,7 +25,8 @@ Nrect6 o6p o6n vcm isum vdd vss rect
 Nrect7 outp outn vcm isum vdd vss rect
 
 * OFFSET LOOP
-Nocl outp outn corrp vcm vcm ocl
+Nota outp outn ctrl vcm ota
+Nocl ctrl corrp vcm vcm ocl
 
 * RSSI
 Nrssi vdd isum rssi vss rssi

@@ -103,12 +103,14 @@ wrdata rssi.dat vsg vrssi
     assert table["vrssi"] == pytest.approx(expected, abs=1e-7)
 
 
-def test_ocl_module_integrates_into_its_correction(tmp_path):
-    simulate(tmp_path, """* offset loop module
-.model ocl kadlim_ocl_va ota_current=46e-9 ota_input=0.1 ota_offset=0 capacitance=47e-12 feedback=8e-6 feedback_range=0.26 referral=-9.5e3
+def test_offset_loop_modules_integrate_into_their_correction(tmp_path):
+    simulate(tmp_path, """* offset loop modules
+.model ota kadlim_ota_va ota_current=46e-9 ota_input=0.1 ota_offset=0 pole=10e6
+.model ocl kadlim_ocl_va capacitance=47e-12 feedback=8e-6 feedback_range=0.26 referral=-9.5e3
 vcm vcm 0 0.9
 vsenp senp vcm 0.05
-N1 senp vcm corrp vcm vcm ocl
+N1 senp vcm ctrl vcm ota
+N2 ctrl corrp vcm vcm ocl
 .control
 LOADS
 set wr_singlescale
@@ -123,6 +125,32 @@ wrdata ocl.dat corr
     ctrl = 46e-9 * np.tanh(0.5) * table["time"] / 47e-12
     expected = -9.5e3 * 8e-6 * 0.26 * np.tanh(ctrl / 0.26)
     assert table["corr"] == pytest.approx(expected, abs=1e-5)
+
+
+def test_ota_module_low_pass_ahead_of_its_tanh(tmp_path):
+    # 20 mV step through a 100 kHz pole, offset 5 mV, output into a held integrator node
+    simulate(tmp_path, """* ota module
+.model ota kadlim_ota_va ota_current=40e-9 ota_input=0.08 ota_offset=5e-3 pole=100e3
+vcm vcm 0 0.9
+vsenp senp vcm pwl(0 0 1n 20m)
+vhold ctrl vcm 0
+N1 senp vcm ctrl vcm ota
+.control
+LOADS
+set wr_singlescale
+set wr_vecnames
+tran 10n 5u 0 10n
+let iota = i(vhold)
+wrdata ota.dat iota
+.endc
+.end
+""")
+    table = read_table(tmp_path / "ota.dat", required=("time", "iota"))
+    time = table["time"]
+    late = time > 0.1e-6
+    sensed = 20e-3 * (1 - np.exp(-time[late] * 2 * np.pi * 100e3))
+    expected = 40e-9 * np.tanh((sensed + 5e-3) / 0.08)
+    assert table["iota"][late] == pytest.approx(expected, abs=2e-11)
 
 
 # BENCH PLUMBING

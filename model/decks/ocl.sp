@@ -4,7 +4,7 @@ biref vdd iref i = 2u*(temper+273.15)/300.15
 xbias vdd 0 iref vbn vbnc vbpc vcm vbo kadlim_bias
 
 * SENSE INPUTS
-vdrive drive 0 dc 0
+vdrive drive 0 dc 0 ac 0
 ep senp vcm drive 0 0.5
 en senn vcm drive 0 -0.5
 
@@ -13,8 +13,9 @@ en senn vcm drive 0 -0.5
 * at its balance, so the OTA's output current and the capacitance can be read.
 vfoldp foldp 0 dc {vfold}
 vfoldn foldn 0 dc {vfold}
-vctrl xocl.ctrl vcm dc 0 ac 1
-xocl vdd 0 senp senn foldp foldn vcm vbo vbn vbnc kadlim_ocl
+vctrl ctrl vcm dc 0 ac 1
+xota vdd 0 senp senn ctrl vcm vbo vbn vbnc kadlim_ota
+xocl vdd 0 ctrl foldp foldn vcm vbn vbnc kadlim_ocl
 
 .control
 set num_threads=1
@@ -33,5 +34,12 @@ wrdata ocl_feedback.dat sink
 ac dec 10 100 10k
 let susceptance = abs(imag(i(vctrl)))
 wrdata ocl_ac.dat susceptance
+
+* OTA transconductance into the held integrator, for its input low-pass
+alter @vctrl[acmag] = 0
+alter @vdrive[acmag] = 1
+ac dec 20 1k 100meg
+let gm = abs(i(vctrl))
+wrdata ocl_gm.dat gm
 .endc
 .end
