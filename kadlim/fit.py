@@ -123,6 +123,36 @@ def single_pole(frequency, magnitude):
                         + ratio * (np.log(frequency[k]) - np.log(frequency[k - 1]))))
 
 
+def mirror_doublet(frequency, magnitude):
+    """Mirror share, mirror pole and input pole of |g0 ((1 - a) + a / (1 + jf/fm)) / (1 + jf/fp)|."""
+    frequency, magnitude = _arrays(frequency, magnitude, minimum=8)
+    if (np.diff(frequency) <= 0).any():
+        raise MeasureError("frequencies are not increasing")
+    if (magnitude <= 0).any():
+        raise MeasureError("response is not positive")
+    shelf = np.nonzero(magnitude < 0.85 * magnitude[0])[0]
+    edge = np.nonzero(magnitude < 0.3 * magnitude[0])[0]
+    if shelf.size == 0 or edge.size == 0:
+        raise MeasureError("response has no mirror step and input edge")
+
+    def response(params):
+        gain, share, log_mirror, log_pole = params
+        jf = 1j * frequency
+        return np.abs(gain * ((1 - share) + share / (1 + jf / np.exp(log_mirror)))
+                      / (1 + jf / np.exp(log_pole)))
+
+    def residual(params):
+        return np.log(response(params) / magnitude)
+
+    # Fit only up to the input edge, because the OTA's further poles steepen the roll-off there.
+    frequency, magnitude = frequency[:edge[0] + 1], magnitude[:edge[0] + 1]
+    start = [magnitude[0], 0.5, np.log(frequency[shelf[0]]), np.log(frequency[-1])]
+    (gain, share, log_mirror, log_pole), errors = least_squares(residual, start)
+    if not 0 < share < 1 or np.max(np.abs(errors)) > 0.1:
+        raise MeasureError("response does not fit a mirror doublet and one pole")
+    return float(share), float(np.exp(log_mirror)), float(np.exp(log_pole))
+
+
 # RECTIFIER
 
 def rectifier_share(vp, vn, vdrain, ratio, slope, dibl, vt):

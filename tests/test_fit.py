@@ -64,6 +64,23 @@ def test_single_pole_needs_the_edge():
         fit.single_pole(frequency, np.full(21, 3.0))
 
 
+@pytest.mark.parametrize("share, mirror, pole", [(0.5, 6e3, 2e6), (0.4, 20e3, 600e3)])
+def test_mirror_doublet_known_answer(share, mirror, pole):
+    frequency = np.logspace(3, 8, 101)
+    jf = 1j * frequency
+    magnitude = np.abs(3e-7 * ((1 - share) + share / (1 + jf / mirror)) / (1 + jf / pole))
+    found = fit.mirror_doublet(frequency, magnitude)
+    assert found == pytest.approx((share, mirror, pole), rel=1e-3)
+
+
+def test_mirror_doublet_needs_both_edges():
+    frequency = np.logspace(3, 8, 101)
+    with pytest.raises(MeasureError, match="no mirror step"):
+        fit.mirror_doublet(frequency, 3e-7 / np.sqrt(1 + (frequency / 1e9) ** 2))
+    with pytest.raises(MeasureError, match="not positive"):
+        fit.mirror_doublet(frequency, np.zeros_like(frequency))
+
+
 # RECTIFIER
 
 def rectifier_sweeps(tail, ratio, slope, dibl, unequal=1.0):
