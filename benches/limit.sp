@@ -31,7 +31,7 @@ xloadn outn 0 0 vload vload demodn sky130_fd_sc_hd__inv_1
 * settles for tens of microseconds after tone-on and would otherwise read as integrator drift.
 vpreset holdlevel vcm dc 0 pwl(0 0 2n 0 10n 0)
 vhold hold 0 dc 0 pwl(0 0 1n 0 1.5n 1 20n 1 20.5n 0)
-shold xdut.xocl.ctrl holdlevel hold 0 holdswitch
+shold xdut.ctrl holdlevel hold 0 holdswitch
 .model holdswitch sw vt=0.5 vh=0.1 ron=100 roff=1e15
 
 .control
@@ -40,11 +40,11 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 set dat = .dat
-save v(outp) v(outn) v(xdut.xocl.ctrl) v(vcm) v(vdd) i(vdd) i(vload)
+save v(outp) v(outn) v(xdut.ctrl) v(vcm) v(vdd) i(vdd) i(vload)
 
 * NATURAL OPERATING POINT
 op
-let natural = v(xdut.xocl.ctrl) - v(vcm)
+let natural = v(xdut.ctrl) - v(vcm)
 set natural = $&natural
 set preset = $natural
 alter vpreset dc = $natural
@@ -61,7 +61,7 @@ foreach pass 1 2 3
   alter @vpreset[pwl] = [ 0 $natural 2n $natural 10n $preset ]
   tran 0.5n 4u 0 2n
   let vdiff = v(outp) - v(outn)
-  let integrator = v(xdut.xocl.ctrl) - v(vcm)
+  let integrator = v(xdut.ctrl) - v(vcm)
   let vocm = (v(outp) + v(outn))/2
   let vref = v(vcm)
   meas tran early avg integrator from=2u to=2.977516u

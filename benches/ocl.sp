@@ -20,7 +20,7 @@ xloadn outn 0 0 vload vload demodn sky130_fd_sc_hd__inv_1
 * LOOP PROBE
 * The loop gain comes from the impedance at the integrator node with the loop working and
 * with it killed by shorting the last-stage outputs together (Blackman).
-iprobe 0 xdut.xocl.ctrl dc 0 ac 1
+iprobe 0 xdut.ctrl dc 0 ac 1
 ckill outp outn 1e-18
 
 .control
@@ -28,12 +28,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-save xdut.xocl.ctrl
+save xdut.ctrl
 ac dec 20 1 100meg
-let working = v(xdut.xocl.ctrl)
+let working = v(xdut.ctrl)
 alter ckill c = 1
 ac dec 20 1 100meg
-let killed = v(xdut.xocl.ctrl)
+let killed = v(xdut.ctrl)
 let loop = killed/ac1.working - 1
 let lre = real(loop)
 let lim = imag(loop)

@@ -231,11 +231,13 @@ def offset_loop(run, vfold, referral):
     ac = run.table("ocl_ac.dat", required=("susceptance",))
     capacitance = float(np.median(ac["susceptance"] / (2 * math.pi * ac["frequency"])))
     response = run.table("ocl_gm.dat", required=("gm",))
-    pole = fit.single_pole(response["frequency"], response["gm"])
-    ota = dict(ota_current=ota_current, ota_input=ota_input, ota_offset=ota_offset, pole=pole)
+    mirror_share, mirror_pole, pole = fit.mirror_doublet(response["frequency"], response["gm"])
+    ota = dict(ota_current=ota_current, ota_input=ota_input, ota_offset=ota_offset, pole=pole,
+               mirror_share=mirror_share, mirror_pole=mirror_pole)
     ocl = dict(capacitance=capacitance, feedback=limit / scale, feedback_range=scale,
                referral=referral)
     figures = [("ocl_ota_na", 1e9 * ota_current), ("ocl_ota_pole_khz", 1e-3 * pole),
+               ("ocl_mirror_share", mirror_share), ("ocl_mirror_pole_khz", 1e-3 * mirror_pole),
                ("ocl_capacitance_pf", 1e12 * capacitance),
                ("ocl_feedback_us", 1e6 * limit / scale), ("ocl_referral_mv_per_ua", 1e-3 * referral)]
     return ota, ocl, figures

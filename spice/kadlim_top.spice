@@ -17,15 +17,18 @@ Xs6 vdd vss o5p o5n o6p o6n f6p f6n isum vcm vbn vbnc vbpc kadlim_stage
 Xs7 vdd vss o6p o6n outp outn f7p f7n isum vcm vbn vbnc vbpc kadlim_stage
 
 * OFFSET LOOP
-Xocl vdd vss outp outn f1p f1n vcm vbo vbn vbnc kadlim_ocl
+* The OTA is placed beside stage 7 and the integrator with the feedback pair beside stage 1, so
+* only ctrl, an 84 pF node, and the bias lines cross the row.
+Xota vdd vss outp outn ctrl vcm vbo vbn kadlim_ota
+Xocl vdd vss ctrl f1p f1n vcm vbn kadlim_ocl
 
 * RSSI
 Xrssi vdd vss isum rssi vbn vbnc kadlim_rssi
 
 * WIRE LOADS
 * Estimates for the routes between cells. The drawn stage carries its own wiring, so each
-* stage output keeps 5 fF for about 25 um of metal 2 to the next cell. The summing line and the
-* folding-node routes to the offset loop cross the whole row.
+* stage output keeps 5 fF for about 25 um of metal 2 to the next cell. The summing line and
+* ctrl cross the whole row, ctrl as about 400 um of metal 3 between grounded shields.
 Cw1p o1p vss 5f
 Cw1n o1n vss 5f
 Cw2p o2p vss 5f
@@ -41,6 +44,7 @@ Cw6n o6n vss 5f
 Cw7p outp vss 5f
 Cw7n outn vss 5f
 Cwsum isum vss 150f
-Cwf1p f1p vss 20f
-Cwf1n f1n vss 20f
+Cwf1p f1p vss 5f
+Cwf1n f1n vss 5f
+Cwctrl ctrl vss 80f
 .ends

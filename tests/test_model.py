@@ -153,6 +153,34 @@ wrdata ota.dat iota
     assert table["iota"][late] == pytest.approx(expected, abs=2e-11)
 
 
+def test_ota_module_mirror_half_lags(tmp_path):
+    # 20 mV step into a 10 MHz input pole, kept linear by a wide tanh, 40% through a 200 kHz mirror
+    simulate(tmp_path, """* ota mirror half
+.model ota kadlim_ota_va ota_current=4e-6 ota_input=2 ota_offset=0 pole=10e6 mirror_share=0.4 mirror_pole=200e3
+vcm vcm 0 0.9
+vsenp senp vcm pwl(0 0 1n 20m)
+vhold ctrl vcm 0
+N1 senp vcm ctrl vcm ota
+.control
+LOADS
+set wr_singlescale
+set wr_vecnames
+tran 10n 5u 0 10n
+let iota = i(vhold)
+wrdata ota.dat iota
+.endc
+.end
+""")
+    table = read_table(tmp_path / "ota.dat", required=("time", "iota"))
+    late = table["time"] > 0.2e-6
+    time = table["time"][late] - 0.5e-9
+    fast, slow = 1 / (2 * np.pi * 10e6), 1 / (2 * np.pi * 200e3)
+    sensed = 1 - np.exp(-time / fast)
+    mirrored = 1 - (slow * np.exp(-time / slow) - fast * np.exp(-time / fast)) / (slow - fast)
+    expected = 4e-6 * (20e-3 / 2) * (0.6 * sensed + 0.4 * mirrored)
+    assert table["iota"][late] == pytest.approx(expected, abs=2e-11)
+
+
 # BENCH PLUMBING
 
 def test_half_amplitudes():

@@ -14,8 +14,8 @@ en senn vcm drive 0 -0.5
 vfoldp foldp 0 dc {vfold}
 vfoldn foldn 0 dc {vfold}
 vctrl ctrl vcm dc 0 ac 1
-xota vdd 0 senp senn ctrl vcm vbo vbn vbnc kadlim_ota
-xocl vdd 0 ctrl foldp foldn vcm vbn vbnc kadlim_ocl
+xota vdd 0 senp senn ctrl vcm vbo vbn kadlim_ota
+xocl vdd 0 ctrl foldp foldn vcm vbn kadlim_ocl
 
 .control
 set num_threads=1
