@@ -31,3 +31,7 @@ With the follower OTA and the stage's higher CMFB loop gain, the offset row has 
 With the extracted stage in the chain, `signoff run` finds no operating point in one sample, ss_cold at -40 C sample 32, and the row has no value. The same sample at 1.5 V falls back too. The other 79 samples lie within -13.7 to +8.2 mV. The fallback is the same with the OTA input devices at L=2 and at L=4, so it comes with the extracted stage, not the OTA. It is listed in signoff/pending.
 
 The three recorded attempts on this row are the vbnc sizes and the solver options above (first cut), the held-integrator search (not kept), and the redesigned stage with the follower OTA, which converges in 80 of 80 samples on the schematic and in 79 of 80 with the extracted stage.
+
+## With the split loop
+
+With the split loop's five-transistor OTA (one pair, one tail) in place of the doublet, sample 32 at ss_cold and -40 C has a true operating point, and the offset row has a value in all 80 samples, within -4.15 to +5.50 mV (`signoff sim signoff/kadlim.toml offset` with the drawn stage extracted). A swap test on that sample tied the fallback to the doublet OTA rather than to the feedback section or the stage. The stretch row at 1.5 V still falls back in 3 of its 80 samples (-40 C, samples 16, 30 and 32), which was not pursued further.
