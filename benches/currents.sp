@@ -2,7 +2,9 @@
 .include ../spice/kadlim_bias.spice
 .include ../spice/kadlim_rect_input.spice
 .include ../spice/kadlim_stage.spice
+.include ../spice/kadlim_ota.spice
 .include ../spice/kadlim_ocl.spice
+.include ../spice/kadlim_slice.spice
 .include ../spice/kadlim_rssi.spice
 
 * SUPPLY AND REFERENCE
@@ -22,6 +24,7 @@ vms4 vdd vdd_s4 0
 vms5 vdd vdd_s5 0
 vms6 vdd vdd_s6 0
 vms7 vdd vdd_s7 0
+vmota vdd vdd_ota 0
 vmocl vdd vdd_ocl 0
 vmrssi vdd vdd_rssi 0
 xbias vdd_bias 0 iref vbn vbnc vbpc vcm vbo senseref vbp kadlim_bias
@@ -33,7 +36,12 @@ xs4 vdd_s4 0 o3p o3n o4p o4n f4p f4n isum vcm vbn vbnc vbpc senseref vbp kadlim_
 xs5 vdd_s5 0 o4p o4n o5p o5n f5p f5n isum vcm vbn vbnc vbpc senseref vbp kadlim_stage
 xs6 vdd_s6 0 o5p o5n o6p o6n f6p f6n isum vcm vbn vbnc vbpc senseref vbp kadlim_stage
 xs7 vdd_s7 0 o6p o6n outp outn f7p f7n isum vcm vbn vbnc vbpc senseref vbp kadlim_stage
-xocl vdd_ocl 0 outp outn f1p f1n vcm vbo vbn vbnc kadlim_ocl
+xota vdd_ota 0 outp outn ctrl vcm vbo vbn kadlim_ota
+xocl vdd_ocl 0 ctrl f1p f1n vcm vbn kadlim_ocl
+* the slice on the inverters' rail, metered apart
+vlogic vlogic 0 {vdd}
+vmslice vlogic vlogic_slice 0
+xslice vlogic_slice 0 outp outn dinp dinn vbn kadlim_slice
 xrssi vdd_rssi 0 isum rssi vbn vbnc kadlim_rssi
 
 * SOURCE
@@ -43,8 +51,8 @@ rsn vcm inn 10k
 
 * LOAD
 vload vload 0 {vdd}
-xloadp outp 0 0 vload vload demodp sky130_fd_sc_hd__inv_1
-xloadn outn 0 0 vload vload demodn sky130_fd_sc_hd__inv_1
+xloadp dinp 0 0 vload vload demodp sky130_fd_sc_hd__inv_1
+xloadn dinn 0 0 vload vload demodn sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
@@ -59,9 +67,11 @@ let stage4_ua = 1e6*i(vms4)
 let stage5_ua = 1e6*i(vms5)
 let stage6_ua = 1e6*i(vms6)
 let stage7_ua = 1e6*i(vms7)
+let ota_ua = 1e6*i(vmota)
 let ocl_ua = 1e6*i(vmocl)
+let slice_ua = 1e6*i(vmslice)
 let rssi_ua = 1e6*i(vmrssi)
-let supply_ua = -1e6*i(vdd)
+let supply_ua = -1e6*(i(vdd) + i(vlogic))
 let supply_v = v(vdd)
 echo "bias_ua = $&bias_ua"
 echo "iref_ua = $&iref_ua"
@@ -73,7 +83,9 @@ echo "stage4_ua = $&stage4_ua"
 echo "stage5_ua = $&stage5_ua"
 echo "stage6_ua = $&stage6_ua"
 echo "stage7_ua = $&stage7_ua"
+echo "ota_ua = $&ota_ua"
 echo "ocl_ua = $&ocl_ua"
+echo "slice_ua = $&slice_ua"
 echo "rssi_ua = $&rssi_ua"
 echo "supply_ua = $&supply_ua"
 echo "supply_v = $&supply_v"

@@ -3,7 +3,7 @@
 * BIAS
 vdd vdd 0 {vdd}
 biref vdd iref i = 2u*(temper+273.15)/300.15
-xbias vdd 0 iref vbn vbnc vbpc vcm vbo kadlim_bias
+xbias vdd 0 iref vbn vbnc vbpc vcm vbo senseref vbp kadlim_bias
 
 * INPUT
 * stage 7 sits at vcm, so the differential input is split about it

@@ -11,7 +11,9 @@ BLOCKS = [
     ("Bias (kadlim_bias), without iref", ["bias_ua"]),
     ("Reference current iref", ["iref_ua"]),
     ("RSSI (kadlim_rssi), with the rectifiers' isum", ["rssi_ua"]),
-    ("Offset loop (kadlim_ocl)", ["ocl_ua"]),
+    ("Offset-loop OTA (kadlim_ota)", ["ota_ua"]),
+    ("Offset-loop integrator and feedback pair (kadlim_ocl)", ["ocl_ua"]),
+    ("Demodulator interface (kadlim_slice), from vlogic", ["slice_ua"]),
     ("Input rectifier (kadlim_rect_input), vdd side", ["rect_input_ua"]),
 ]
 NAMES = [name for _, names in BLOCKS for name in names] + ["supply_ua", "supply_v"]

@@ -19,18 +19,19 @@ def test_table_sums_blocks():
     assert row(rows, "Gain stage")[1:] == ["161.100", "289.98"]
     assert "23.000 to 23.100 uA each" in row(rows, "Gain stage")[0]
     assert row(rows, "Reference current")[1:] == ["2.000", "3.60"]
-    assert row(rows, "Sum of blocks")[1:] == ["183.800", "330.84"]
+    assert row(rows, "Sum of blocks")[1:] == ["186.200", "335.16"]
+    assert row(rows, "Demodulator interface")[1:] == ["2.400", "4.32"]
 
 
 def test_supply_that_disagrees_fails():
-    for supply in ("3.676000e+02", "1.837000e+02"):
-        log = LOG.replace("supply_ua = 1.838000e+02", f"supply_ua = {supply}")
+    for supply in ("3.724000e+02", "1.861000e+02"):
+        log = LOG.replace("supply_ua = 1.862000e+02", f"supply_ua = {supply}")
         with pytest.raises(MeasureError, match="sum to"):
             table(read_figures(log))
 
 
 def test_missing_figure_fails():
-    log = LOG.replace("ocl_ua = 4.200000e+00\n", "")
+    log = LOG.replace("ocl_ua = 2.700000e+00\n", "")
     with pytest.raises(MeasureError, match="ocl_ua"):
         read_figures(log)
 

@@ -32,6 +32,10 @@ With the extracted stage in the chain, `signoff run` finds no operating point in
 
 The three recorded attempts on this row are the vbnc sizes and the solver options above (first cut), the held-integrator search (not kept), and the redesigned stage with the follower OTA, which converges in 80 of 80 samples on the schematic and in 79 of 80 with the extracted stage.
 
-## With the shared common-mode line
+## With the split loop
+
+With the split loop's five-transistor OTA (one pair, one tail) in place of the doublet, sample 32 at ss_cold and -40 C has a true operating point, and the offset row has a value in all 80 samples, within -4.15 to +5.50 mV (`signoff sim signoff/kadlim.toml offset` with the drawn stage extracted). A swap test on that sample tied the fallback to the doublet OTA rather than to the feedback section or the stage. The stretch row at 1.5 V still falls back in 3 of its 80 samples (-40 C, samples 16, 30 and 32), which was not pursued further.
+
+## With the shared common-mode line as well
 
 With senseref and vbp from the bias and the CMFB tails at half current, `signoff sim signoff/kadlim.toml offset -j 2` (extracted stage) finds a true operating point in all 80 samples of the offset row, within -13.8 to +17.2 mV (-40 C: -13.8 to +15.5 mV, 85 C: -12.8 to +17.2 mV, sigma 5.3 and 5.5 mV). The stretch row at 1.5 V converges in all 80 as well, within -12.5 to +18.8 mV. Sample 32 at -40 C now converges. We have not found why, so the fallback may come back with the next small change, and every bench still rejects it.
