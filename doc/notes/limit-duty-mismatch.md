@@ -27,3 +27,7 @@ Figures come from `signoff sim signoff/kadlim.toml limit` on the schematic (37 r
 ## With the drawn stage
 
 The OTA input devices were then taken to L=4, since the extracted stage left the upper edge at ss_hot at 10.15 MHz. The edge fell to 9.76 MHz and the nominal duty rose by only 0.1 to 0.2 points (48.40% to 48.63% at tt, 47.77% to 47.85% at ff_cold). `signoff run` on the extracted stage then gives 46.01 to 51.45% at tt (sigma 1.44%) and 45.80 to 52.99% at ss_cold (sigma 1.90%), 6 of 32 outside. The row stays pending after three recorded attempts: the first cut's mirror (42.8 to 54.9% at tt), the long follower mirror (46.10 to 51.47%, 6 outside), and the longer input devices (6 outside).
+
+## With the split loop
+
+The split loop's five-transistor OTA (systematic offset -0.49 to +0.08 mV, random 1.7 mV sigma, see offset-ota-budget.md) puts the nominal duty at 49.78% (ff_cold) to 49.98% (ss_hot) at the five corners. Over mismatch the row reads 48.83 to 51.97% at tt (sigma 0.76%) and 48.51 to 52.64% at ss_cold (sigma 0.99%), all 32 samples inside 47 to 53%. The spread is still about twice what the OTA's offset alone gives at 0.2 points a millivolt, and ss_cold sample 8 sits 0.36 points from the limit. Figures are `signoff sim signoff/kadlim.toml limit` with the drawn stage extracted: `--samples 0` at the five corners and `--samples 16` at tt and ss_cold.
