@@ -2,7 +2,7 @@
 .subckt kadlim_ocl vdd vss ctrl foldp foldn vcm vbn
 
 * INTEGRATOR
-* 84 pF against the OTA's 80 nA tail, 0.8 V/ms at ss_cold, with the loop crossing over near 40 kHz
+* 84 pF against the OTA's 100 nA tail, about 1 V/ms at ss_cold, with the loop crossing over near 40 kHz
 Xc1 ctrl vcm sky130_fd_pr__cap_mim_m3_1 w=205 l=205
 
 * FEEDBACK PAIR

@@ -26,8 +26,9 @@ X5 mirror vcm drain1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=
 X6 ctrl vcm drain2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * TAIL
-* about 80 nA, the integrator's slew current; one tail, so its error does not reach the input
-Xt common vbo vss vss sky130_fd_pr__nfet_01v8 w=7.64 l=20 ad=2.22 as=2.22 pd=15.86 ps=15.86
+* about 100 nA, the integrator's slew current; one tail, so its error does not reach the input.
+* 80 nA left the slowest of 24 start-up samples at 197 us against 200.
+Xt common vbo vss vss sky130_fd_pr__nfet_01v8 w=9.55 l=20 ad=2.77 as=2.77 pd=19.68 ps=19.68
 
 * MIRROR
 * Three W=2 L=20 in series a side, 120 um2, so the mirror adds little to the pair's mismatch.
@@ -45,11 +46,13 @@ X4c m4c mgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 p
 * the stack's gate, which keeps it off the mirror node.
 Xf vdd mirror mgate vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xfs mgate vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Nearly 10 pF holds the mirror node's pole at a few kHz, far under the loop crossover, so above
+* About 5 pF holds the mirror node's pole near 10 kHz, far under the loop crossover, so above
 * it only the direct half drives ctrl and the mirror's and the follower's lag leave the loop.
 * The loop sees half the transconductance there, which lowers its crossover at the same slew.
 * It is split between vdd and vss so that the supply ramp leaves the node near its operating
 * point. Charging it from 0 V through the mirror put the same charge on ctrl and tripled start-up.
-Xcmt mirror vdd sky130_fd_pr__cap_mim_m3_1 w=56 l=56
-Xcmb mirror vss sky130_fd_pr__cap_mim_m3_1 w=42 l=42
+* 9.8 pF left a closed-loop root near 10 kHz that carried a fifth of the error after power-up,
+* so the slowest start-up sample at ss_cold took 217 us.
+Xcmt mirror vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+Xcmb mirror vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends
