@@ -1,20 +1,11 @@
 import numpy as np
 
 from kadlim import MeasureError
-from kadlim.wave import _check, _cover, crossings, duty_cycle
-
-
-def _window(time, signal, start, stop):
-    time, signal = _check(time, signal)
-    _cover(time, start, stop)
-    inside = signal[(time >= start) & (time <= stop)]
-    if inside.size < 2:
-        raise MeasureError("fewer than two samples in the window")
-    return inside
+from kadlim.wave import _check, crossings, duty_cycle, window
 
 
 def supply_level(time, rail, start, stop):
-    level = float(_window(time, rail, start, stop).mean())
+    level = float(window(time, rail, start, stop).mean())
     if not level > 0:
         raise MeasureError(f"logic supply {level:g} V is not positive")
     return level
@@ -24,7 +15,7 @@ def rail_distance_pct(time, outputs, supply, start, stop):
     """Largest distance of any output's minimum from 0 or maximum from the supply, % of supply."""
     worst = 0.0
     for signal in outputs:
-        inside = _window(time, signal, start, stop)
+        inside = window(time, signal, start, stop)
         worst = max(worst, inside.min(), supply - inside.max())
     return float(100.0 * worst / supply)
 

@@ -27,12 +27,18 @@ def _cover(time, start, stop):
         raise MeasureError(f"record ends at {time[-1]:g} s, before the window stop {stop:g} s")
 
 
-def peak_to_peak(time, signal, start, stop):
+def window(time, signal, start, stop):
+    """The samples of signal in [start, stop], after checking that the record covers it."""
     time, signal = _check(time, signal)
     _cover(time, start, stop)
     inside = signal[(time >= start) & (time <= stop)]
     if inside.size < 2:
         raise MeasureError("fewer than two samples in the window")
+    return inside
+
+
+def peak_to_peak(time, signal, start, stop):
+    inside = window(time, signal, start, stop)
     return float(inside.max() - inside.min())
 
 

@@ -127,10 +127,10 @@ wrdata ocl.dat corr
     assert table["corr"] == pytest.approx(expected, abs=1e-5)
 
 
-def test_ota_module_low_pass_ahead_of_its_tanh(tmp_path):
-    # 20 mV step through a 100 kHz pole, offset 5 mV, output into a held integrator node
-    simulate(tmp_path, """* ota module
-.model ota kadlim_ota_va ota_current=40e-9 ota_input=0.08 ota_offset=5e-3 pole=100e3
+def ota_step(folder, card):
+    """The OTA module's output current into a held integrator node after a 20 mV input step."""
+    simulate(folder, f"""* ota module
+.model ota kadlim_ota_va {card}
 vcm vcm 0 0.9
 vsenp senp vcm pwl(0 0 1n 20m)
 vhold ctrl vcm 0
@@ -145,7 +145,12 @@ wrdata ota.dat iota
 .endc
 .end
 """)
-    table = read_table(tmp_path / "ota.dat", required=("time", "iota"))
+    return read_table(folder / "ota.dat", required=("time", "iota"))
+
+
+def test_ota_module_low_pass_ahead_of_its_tanh(tmp_path):
+    # 20 mV step through a 100 kHz pole, offset 5 mV, output into a held integrator node
+    table = ota_step(tmp_path, "ota_current=40e-9 ota_input=0.08 ota_offset=5e-3 pole=100e3")
     time = table["time"]
     late = time > 0.1e-6
     sensed = 20e-3 * (1 - np.exp(-time[late] * 2 * np.pi * 100e3))
@@ -155,23 +160,8 @@ wrdata ota.dat iota
 
 def test_ota_module_mirror_half_lags(tmp_path):
     # 20 mV step into a 10 MHz input pole, kept linear by a wide tanh, 40% through a 200 kHz mirror
-    simulate(tmp_path, """* ota mirror half
-.model ota kadlim_ota_va ota_current=4e-6 ota_input=2 ota_offset=0 pole=10e6 mirror_share=0.4 mirror_pole=200e3
-vcm vcm 0 0.9
-vsenp senp vcm pwl(0 0 1n 20m)
-vhold ctrl vcm 0
-N1 senp vcm ctrl vcm ota
-.control
-LOADS
-set wr_singlescale
-set wr_vecnames
-tran 10n 5u 0 10n
-let iota = i(vhold)
-wrdata ota.dat iota
-.endc
-.end
-""")
-    table = read_table(tmp_path / "ota.dat", required=("time", "iota"))
+    table = ota_step(tmp_path, "ota_current=4e-6 ota_input=2 ota_offset=0 pole=10e6 "
+                               "mirror_share=0.4 mirror_pole=200e3")
     late = table["time"] > 0.2e-6
     time = table["time"][late] - 0.5e-9
     fast, slow = 1 / (2 * np.pi * 10e6), 1 / (2 * np.pi * 200e3)
