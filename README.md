@@ -17,7 +17,7 @@ Kadlim is a limiting amplifier with a received-signal-strength indicator (RSSI) 
 
 The datasheet, with the pin table, operating conditions, curves, the behavioural model and every change from the 0.18 um design, is [doc/datasheet.md](doc/datasheet.md).
 
-The extracted columns come from `signoff run signoff/kadlim.toml` at the five locked corners, with the drawn gain stage extracted (capacitance only) and instanced seven times, and the other blocks as schematics with junction areas and estimated route loads. The worst corner is the one nearest its limit. The model column comes from the Verilog-A model at tt, built by the model bench from block runs at that corner (`signoff sim signoff/kadlim.toml model --corner tt`, and `make rssi-sweep` for the noise floor).
+The extracted columns come from `signoff run signoff/kadlim.toml` in the CI run recorded in doc/notes/ci-time.md, at the five locked corners, with the drawn gain stage extracted (capacitance only) and instanced seven times, and the other blocks, kadlim_slice among them, as schematics with junction areas and estimated route loads. The worst corner is the one nearest its limit. The model column comes from the Verilog-A model at tt, built by the model bench from block runs at that corner (`signoff sim signoff/kadlim.toml model --corner tt`, and `make rssi-sweep` for the noise floor).
 
 | Figure | Limit | Extracted, tt | Extracted, worst corner | Model, tt | State |
 |---|---|---|---|---|---|
@@ -43,7 +43,7 @@ The extracted columns come from `signoff run signoff/kadlim.toml` at the five lo
 | Output offset, 80 mismatch samples at ss_cold | within 50 mV | | -13.7 to +8.2 mV in 79 samples, one without an operating point | | open |
 | Stage pole, one drawn stage loaded by the next (project row) | at least 30 MHz | 37.5 MHz | 34.0 MHz (ss_hot) | | met (signoff/kadlim_stage.toml) |
 
-The drawn stage is DRC and LVS clean (signoff/kadlim_stage.toml, 49.8 x 61.9 um). The crossings of the ranges are in `doc/crossings.md` (`make crossings`), the runs with 15 mV at the input in `doc/recorded-runs.md` (`make recorded`) and the model's sweep to the noise floor in `doc/rssi-sweep.md` (`make rssi-sweep`). The datasheet's curves (`doc/gain.png`, `doc/rssi.png`, `doc/limited.png`, `doc/startup.png`) are drawn outside CI by `make plots` (`doc/plots.py`) from `signoff sim` runs with nominal devices, the stage extracted and the other blocks as schematics. Open items, with their reasons, are listed in `signoff/pending`. The design notes in `doc/notes/` record each design failure met so far, and `doc/design_review.rst` keeps the reviews' findings with their state.
+The drawn stage is DRC and LVS clean (signoff/kadlim_stage.toml, 49.8 x 61.9 um). The crossings of the ranges are in `doc/crossings.md` (`make crossings`), the runs with 15 mV at the input in `doc/recorded-runs.md` (`make recorded`) and the model's sweep to the noise floor in `doc/rssi-sweep.md` (`make rssi-sweep`). The datasheet's curves (`doc/gain.png`, `doc/rssi.png`, `doc/limited.png`, `doc/startup.png`) are drawn outside CI by `make plots` (`doc/plots.py`) from `signoff sim` runs with nominal devices, the stage extracted and the other blocks as schematics. These three records and the curves were made on the circuits before the split offset loop, the shared common-mode line and kadlim_slice, and have not been rerun. Open items, with their reasons, are listed in `signoff/pending`. The design notes in `doc/notes/` record each design failure met so far, and `doc/design_review.rst` keeps the reviews' findings with their state.
 
 ![Drawn gain stage](doc/kadlim_stage.png)
 
