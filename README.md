@@ -1,6 +1,6 @@
 # Kadlim
 
-Kadlim is a limiting amplifier with a received-signal-strength indicator (RSSI) for the 4.092 MHz low-IF path of a low-power receiver, on SKY130 1.8 V devices. Seven identical folded-cascode stages turn a sub-millivolt IF into a hard-limited signal for the demodulator, eight full-wave rectifiers sum into the RSSI, and a slow offset-cancellation loop closes around the chain. Each stage has a source-degenerated diode load, so its gain is A = gm1 (1/gm4 + Rs) and the same gain needs far less input gm than a plain diode load (Design of the 96.5 uW Limiting Amplifier Using a Low-Power Technique, section II.2). The whole IP, with its reference current, draws 349 uW at 1.8 V.
+Kadlim is a limiting amplifier with a received-signal-strength indicator (RSSI) for the 4.092 MHz low-IF path of a low-power receiver, on SKY130 1.8 V devices. Seven identical folded-cascode stages turn a sub-millivolt IF into a hard-limited signal for the demodulator, eight full-wave rectifiers sum into the RSSI, and a slow offset-cancellation loop closes around the chain. Each stage has a source-degenerated diode load, so its gain is A = gm1 (1/gm4 + Rs) and the same gain needs far less input gm than a plain diode load (Design of the 96.5 uW Limiting Amplifier Using a Low-Power Technique, section II.2). The whole IP, with its reference current, draws 336 uW at 1.8 V, the demodulator interface included.
 
 ```
             10k                                                                 inverter pair
@@ -21,29 +21,34 @@ The extracted columns come from `signoff run signoff/kadlim.toml` in the CI run 
 
 | Figure | Limit | Extracted, tt | Extracted, worst corner | Model, tt | State |
 |---|---|---|---|---|---|
-| Gain, input to last stage | at least 56 dB | 66.5 dB | 61.4 dB (ff_cold) | | met |
-| Lower -3 dB edge | at most 200 kHz | 111.9 kHz | 130.6 kHz (ff_hot) | | met |
-| Upper -3 dB edge | at least 8 MHz | 10.97 MHz | 9.76 MHz (ss_hot) | | met |
-| Limited swing, 1 mV peak in | at least 300 mV pp | 554 mV | 419 mV (ff_cold) | | met |
-| Duty cycle, at the offset loop's tone-on balance | 47 to 53% | 48.6% | 47.8% (ff_cold) | | met |
-| Duty cycle, 16 mismatch samples at tt and ss_cold | 47 to 53% | 46.0 to 51.5% | 45.8% (ss_cold) | | open, 6 of 32 outside |
-| Duty change still due at that balance (project row) | within 1% | 0.0004% | | | met |
-| Saturated output common mode against vcm (project row) | within 50 mV | 1.1 mV | -7.0 mV (ss_hot) | | met |
-| RSSI conformity, 0.316 to 100 mV | at most 1.5 dB | 0.24 dB | 0.43 dB (ff_cold) | 0.21 dB | met |
-| RSSI slope | reported | 2.88 mV/dB | 1.77 to 4.31 mV/dB | 2.89 mV/dB | |
-| RSSI, model against transistors at six levels | within 1 dB | | | 0.14 dB | met |
-| RSSI noise floor, 1 dB lift | reported | | | -71.5 dBV | |
+| Gain, input to last stage | at least 56 dB | 66.3 dB | 61.2 dB (ff_cold) | | met |
+| Lower -3 dB edge | at most 200 kHz | 41.9 kHz | 45.3 kHz (ss_hot) | | met |
+| Upper -3 dB edge | at least 8 MHz | 9.98 MHz | 8.69 MHz (ss_hot) | | met |
+| Limited swing, 1 mV peak in | at least 300 mV pp | 523 mV | 398 mV (ff_cold) | | met |
+| Duty cycle, at the offset loop's tone-on balance | 47 to 53% | 49.70% | 49.54 to 49.82% | | met |
+| Duty cycle, 16 mismatch samples at tt and ss_cold | 47 to 53% | | 47.60 to 52.29% | | met |
+| Duty change still due at that balance (project row) | within 1% | 0.0058% | 0.0115% (ff_cold) | | met |
+| Saturated output common mode against vcm (project row) | within 50 mV | 4.6 mV | 11.0 mV (ff_hot) | | met |
+| Inverter outputs from their rails (project row) | at most 10% | 0.0% | 0.0% | | met |
+| Inverter duty, the output farther from 50% (project row) | 47 to 53% | 50.51% | 50.37 to 50.67% | | met |
+| Inverter duty, 16 mismatch samples at tt and ss_cold (project row) | 47 to 53% | | 46.96 to 52.40% | || open, 1 of 32 outside |
+| Slice trip point, kadlim_slice alone (project row) | within 10 mV | 2.15 mV | -4.69 to 2.15 mV | | met |
+| Slice output swing, kadlim_slice alone (project row) | at least 90% | 100.00% | 99.97% (ff_hot) | | met |
+| RSSI conformity, 0.316 to 100 mV | at most 1.5 dB | 0.24 dB | 0.44 dB (ff_cold) | 0.20 dB | met |
+| RSSI slope | reported | 2.82 mV/dB | 1.74 to 4.12 mV/dB | 2.83 mV/dB | |
+| RSSI, model against transistors at six levels | within 1 dB | | | 0.18 dB | met |
+| RSSI noise floor, 1 dB lift | reported | | | -71.5 dBV (earlier model) | |
 | Rectifier law of the model against its block runs (project row) | within 20 nA | | | 7.6 nA | met |
-| Input noise at 4.092 MHz, sources removed | at most 40 nV/rtHz | 34.7 | 39.9 (ss_hot) | | met |
-| Power at 1.8 V, 27 C | at most 360 uW | 349 uW | | | met |
-| CMFB phase margin | at least 60 deg | 69.2 deg | 64.7 deg (ss_hot) | | met |
-| Offset-loop phase margin | at least 60 deg | 84.9 deg | 84.0 deg (ss_hot) | | met |
-| Start-up, 2 mV at the input | at most 200 us | 28.5 us | 40.4 us (ss_cold) | | met |
-| Start-up, 12 mismatch samples at each slow corner | at most 200 us | | 88.5 us (ss_cold) | | met |
-| Output offset, 80 mismatch samples at ss_cold | within 50 mV | | -13.7 to +8.2 mV in 79 samples, one without an operating point | | open |
-| Stage pole, one drawn stage loaded by the next (project row) | at least 30 MHz | 37.5 MHz | 34.0 MHz (ss_hot) | | met (signoff/kadlim_stage.toml) |
+| Input noise at 4.092 MHz, sources removed | at most 40 nV/rtHz | 34.19 | 39.19 (ss_hot) | | met; the plan's 36 is pending |
+| Power at 1.8 V, 27 C, with the slice | at most 360 uW | 335.6 uW | | | met |
+| CMFB phase margin | at least 60 deg | 77.6 deg | 74.9 deg (ss_hot) | | met |
+| Offset-loop phase margin | at least 60 deg | 72.5 deg | 69.0 deg (ff_cold) | | met |
+| Start-up, 2 mV at the input | at most 200 us | 48.0 us | 67.9 us (ss_cold) | | met |
+| Start-up, 12 mismatch samples at each slow corner | at most 200 us | | 180.2 us (ss_cold sample 12) | | met |
+| Output offset, 80 mismatch samples at the slow corner, 1.6 V | within 50 mV | | -4.2 to +5.6 mV, 80 samples | | met |
+| Stage pole, one drawn stage loaded by the next (project row) | at least 30 MHz | 37.6 MHz | 34.2 MHz (ss_hot) | | met (signoff/kadlim_stage.toml) |
 
-The drawn stage is DRC and LVS clean (signoff/kadlim_stage.toml, 49.8 x 61.9 um). The crossings of the ranges are in `doc/crossings.md` (`make crossings`), the runs with 15 mV at the input in `doc/recorded-runs.md` (`make recorded`) and the model's sweep to the noise floor in `doc/rssi-sweep.md` (`make rssi-sweep`). The datasheet's curves (`doc/gain.png`, `doc/rssi.png`, `doc/limited.png`, `doc/startup.png`) are drawn outside CI by `make plots` (`doc/plots.py`) from `signoff sim` runs with nominal devices, the stage extracted and the other blocks as schematics. These three records and the curves were made on the circuits before the split offset loop, the shared common-mode line and kadlim_slice, and have not been rerun. Open items, with their reasons, are listed in `signoff/pending`. The design notes in `doc/notes/` record each design failure met so far, and `doc/design_review.rst` keeps the reviews' findings with their state.
+The drawn stage is DRC and LVS clean (signoff/kadlim_stage.toml, 44.6 x 41.5 um). The crossings of the ranges are in `doc/crossings.md` (`make crossings`), the runs with 15 mV at the input in `doc/recorded-runs.md` (`make recorded`) and the model's sweep to the noise floor in `doc/rssi-sweep.md` (`make rssi-sweep`). The datasheet's curves (`doc/gain.png`, `doc/rssi.png`, `doc/limited.png`, `doc/startup.png`) are drawn outside CI by `make plots` (`doc/plots.py`) from `signoff sim` runs with nominal devices, the stage extracted and the other blocks as schematics. These three records and the curves were made on the circuits before the split offset loop, the shared common-mode line and kadlim_slice, and have not been rerun. Open items, with their reasons, are listed in `signoff/pending`. The design notes in `doc/notes/` record each design failure met so far, and `doc/design_review.rst` keeps the reviews' findings with their state.
 
 ![Drawn gain stage](doc/kadlim_stage.png)
 

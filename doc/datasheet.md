@@ -1,6 +1,6 @@
 # Kadlim datasheet
 
-Kadlim is a limiting amplifier with a received-signal-strength indicator (RSSI) for the 4.092 MHz low-IF path of a low-power receiver, built on SKY130 1.8 V devices. Seven identical folded-cascode stages of about 9.4 dB each turn a sub-millivolt IF into a hard-limited differential signal for the demodulator. Eight full-wave rectifiers, one at the chain input and one on each stage output, sum their currents into an RSSI load with a source-follower buffer, and a slow offset-cancellation loop closes around the chain. Each stage has a source-degenerated diode load, so its gain is A = gm1 (1/gm4 + Rs) and the same gain needs far less input gm than a plain diode load. The whole IP draws 349 uW at 1.8 V.
+Kadlim is a limiting amplifier with a received-signal-strength indicator (RSSI) for the 4.092 MHz low-IF path of a low-power receiver, built on SKY130 1.8 V devices. Seven identical folded-cascode stages of about 9.4 dB each turn a sub-millivolt IF into a hard-limited differential signal for the demodulator. Eight full-wave rectifiers, one at the chain input and one on each stage output, sum their currents into an RSSI load with a source-follower buffer, and a slow offset-cancellation loop closes around the chain. Each stage has a source-degenerated diode load, so its gain is A = gm1 (1/gm4 + Rs) and the same gain needs far less input gm than a plain diode load. The whole IP, with its demodulator interface, draws 336 uW at 1.8 V.
 
 ## Block diagram
 
@@ -15,7 +15,7 @@ Kadlim is a limiting amplifier with a received-signal-strength indicator (RSSI) 
  iref (PTAT) --> [kadlim_bias] --> vbn vbnc vbpc vcm vbo senseref vbp (to every block)
 ```
 
-The gain stage, with its common-mode feedback and output rectifier, is the drawn cell (49.8 x 61.9 um, DRC and LVS clean). The other blocks are schematics.
+The gain stage, with its common-mode feedback and output rectifier, is the drawn cell (44.6 x 41.5 um, DRC and LVS clean). The other blocks are schematics.
 
 ![Drawn gain stage](kadlim_stage.png)
 
@@ -47,34 +47,40 @@ The gain stage, with its common-mode feedback and output rectifier, is the drawn
 
 ## Electrical characteristics
 
-Unless noted, each figure comes from the whole `signoff run signoff/kadlim.toml` of these circuits at the five corners tt (1.8 V, 27 C), ss_cold and ss_hot (1.6 V, -40 and 85 C, resistors and capacitors high) and ff_cold and ff_hot (1.98 V, -40 and 85 C, resistors and capacitors low). In that run the gain stage is simulated from its extracted layout (capacitance only) seven times and the other blocks from their schematics. Min and max are over the corners, and typ is tt.
+Unless noted, each figure comes from the whole `signoff run signoff/kadlim.toml` of the CI run recorded in doc/notes/ci-time.md at the five corners tt (1.8 V, 27 C), ss_cold and ss_hot (1.6 V, -40 and 85 C, resistors and capacitors high) and ff_cold and ff_hot (1.98 V, -40 and 85 C, resistors and capacitors low). In that run the gain stage is simulated from its extracted layout (capacitance only) seven times and the other blocks from their schematics. Min and max are over the corners, and typ is tt.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Small-signal gain | input to last stage | 61.4 | 66.5 | 69.8 | dB | extracted stage |
-| Lower -3 dB edge | offset loop closed | 74.5 | 111.9 | 130.6 | kHz | extracted stage |
-| Upper -3 dB edge | | 9.76 | 10.97 | 12.16 | MHz | extracted stage |
-| Limited swing | 1 mV peak at 4.092 MHz, peak to peak differential | 419 | 554 | 685 | mV | extracted stage |
-| Duty cycle | 1 mV peak, offset loop at its tone-on balance | 47.85 | 48.63 | 49.70 | % | extracted stage |
-| Duty cycle over mismatch | 16 samples at tt and at ss_cold | 45.80 | | 52.99 | % | extracted stage |
-| Output common mode in limiting | against vcm | -7.0 | 1.1 | 6.2 | mV | extracted stage |
-| RSSI slope | 0.316 to 100 mV peak | 1.77 | 2.88 | 4.31 | mV/dB | extracted stage |
-| RSSI intercept | where the fitted line reaches 0 V | -452 | -329 | -258 | dBV | extracted stage |
-| RSSI conformity | six levels, 0.316 to 100 mV peak | | 0.24 | 0.43 | dB | extracted stage |
-| RSSI conformity, extended | seven levels, to 316 mV peak | | 0.29 | 0.59 | dB | extracted stage |
-| RSSI noise floor | input level where noise lifts RSSI by 1 dB, tt | | -71.5 | | dBV peak | model |
-| Input noise density | 4.092 MHz, 18.2 nV/rtHz of source resistors removed, tt and ss_hot | | 34.7 | 39.9 | nV/rtHz | extracted stage |
-| Power | 1.8 V, 27 C, with iref | | 349 | | uW | extracted stage |
-| Start-up | 10 us supply ramp, 2 mV at the input | 21.3 | 28.5 | 40.4 | us | extracted stage |
-| Start-up over mismatch | 12 samples at ss_cold and at ss_hot | 11.2 | | 88.5 | us | extracted stage |
-| Output offset over mismatch | zero input, 1.6 V, slow devices with resistors and capacitors high, 40 samples at -40 C and 40 at 85 C | -13.7 | | 8.2 | mV | extracted stage, 79 of 80 samples |
-| CMFB phase margin | stage 4 | 64.7 | 69.2 | 73.8 | deg | extracted stage |
-| Offset-loop phase margin | | 84.0 | 84.9 | 86.0 | deg | extracted stage |
-| Stage pole | one drawn stage loaded by the next, tt, ss_hot, ff_cold | 34.0 | 37.5 | 40.2 | MHz | extracted stage, signoff/kadlim_stage.toml |
-| Stage gain | same run | 8.70 | 9.41 | 9.87 | dB | extracted stage, signoff/kadlim_stage.toml |
-| Model RSSI against transistors | six levels, tt | | 0.14 | | dB | model bench |
+| Small-signal gain | input to last stage | 61.2 | 66.3 | 69.5 | dB | extracted stage |
+| Lower -3 dB edge | offset loop closed | 35.0 | 41.9 | 45.3 | kHz | extracted stage |
+| Upper -3 dB edge | with the slice's load | 8.69 | 9.98 | 11.17 | MHz | extracted stage |
+| Limited swing | 1 mV peak at 4.092 MHz, peak to peak differential | 398 | 523 | 638 | mV | extracted stage |
+| Duty cycle | 1 mV peak, offset loop at its tone-on balance | 49.54 | 49.70 | 49.82 | % | extracted stage |
+| Duty cycle over mismatch | 16 samples at tt and at ss_cold | 47.60 | | 52.29 | % | extracted stage |
+| Output common mode in limiting | against vcm | 1.7 | 4.6 | 11.0 | mV | extracted stage |
+| Inverter output duty | the output farther from 50% | 50.37 | 50.51 | 50.67 | % | extracted stage, slice schematic |
+| Inverter output duty over mismatch | 16 samples at tt and at ss_cold | 46.96 | | 52.40 | % | extracted stage, slice schematic |
+| Inverter output distance from its rails | | | 0.0 | 0.0 | % of vlogic | extracted stage, slice schematic |
+| Slice delay | differential zero crossing to the inverter input at half of vlogic, worst edge | 4.98 | 6.18 | 8.25 | ns | extracted stage, slice schematic |
+| Slice edge-delay difference | rising against falling | 0.46 | 0.66 | 0.91 | ns | extracted stage, slice schematic |
+| Slice trip point | kadlim_slice alone, differential input | -4.69 | 2.15 | 2.15 | mV | schematic |
+| RSSI slope | 0.316 to 100 mV peak | 1.74 | 2.82 | 4.12 | mV/dB | extracted stage |
+| RSSI intercept | where the fitted line reaches 0 V | -459 | -336 | -272 | dBV | extracted stage |
+| RSSI conformity | six levels, 0.316 to 100 mV peak | | 0.24 | 0.44 | dB | extracted stage |
+| RSSI conformity, extended | seven levels, to 316 mV peak | | 0.32 | 0.63 | dB | extracted stage |
+| RSSI noise floor | input level where noise lifts RSSI by 1 dB, tt | | -71.5 | | dBV peak | model, before the loop split (doc/rssi-sweep.md) |
+| Input noise density | 4.092 MHz, 18.2 nV/rtHz of source resistors removed, tt and ss_hot | | 34.19 | 39.19 | nV/rtHz | extracted stage |
+| Power | 1.8 V, 27 C, with iref and the slice, 1 mV tone | | 335.6 | | uW | extracted stage |
+| Start-up | 10 us supply ramp, 2 mV at the input | 35.2 | 48.0 | 67.9 | us | extracted stage |
+| Start-up over mismatch | 12 samples at ss_cold and at ss_hot | 23.5 | | 180.2 | us | extracted stage |
+| Output offset over mismatch | zero input, 1.6 V, slow devices with resistors and capacitors high, 40 samples at -40 C and 40 at 85 C | -4.2 | | 5.6 | mV | extracted stage, 80 of 80 samples |
+| CMFB phase margin | stage 4 | 74.9 | 77.6 | 79.7 | deg | extracted stage |
+| Offset-loop phase margin | | 69.0 | 72.5 | 74.5 | deg | extracted stage |
+| Stage pole | one drawn stage loaded by the next, tt, ss_hot, ff_cold | 34.2 | 37.6 | 40.3 | MHz | extracted stage, signoff/kadlim_stage.toml |
+| Stage gain | same run | 8.68 | 9.39 | 9.84 | dB | extracted stage, signoff/kadlim_stage.toml |
+| Model RSSI against transistors | six levels, tt | | 0.18 | | dB | model bench |
 
-The RSSI is reported with its own slope and intercept at each corner because there is no trim. Its slope follows the resistor corner and temperature, as the curves below show, so a receiver that converts the RSSI to a level must calibrate slope and intercept, or accept a slope anywhere from 1.77 to 4.31 mV/dB.
+The RSSI is reported with its own slope and intercept at each corner because there is no trim. Its slope follows the resistor corner and temperature, as the curves below show, so a receiver that converts the RSSI to a level must calibrate slope and intercept, or accept a slope anywhere from 1.74 to 4.12 mV/dB.
 
 The crossings and the recorded runs below were made on the previous circuits and have not been rerun. The crossings of the specification's ranges (ss cold at 1.98 V, ff hot at 1.6 V, passives against transistors and a constant reference current) are in [crossings.md](crossings.md), run by `make crossings`. Every row run there is met, except power at the two fast and hot crossings, which is judged at tt only. Runs with 15 mV of DC at the input are in [recorded-runs.md](recorded-runs.md) (`make recorded`).
 
@@ -121,16 +127,16 @@ The Verilog-A model in `model/` is compiled by OpenVAF and loaded by ngspice. It
 | kadlim_ocl_va | integrator and tanh feedback pair, referred to stage 1's input | capacitance, feedback, feedback_range, referral |
 | kadlim_rssi_va | EKV summing diode, filtered current copy, quadratic load and follower | i_spec, vt0, slope, load_zero, r_trans, r_square, pole, shift, shift_slope, shift_curve |
 
-`model/kadlim_model.spice` wires them as kadlim_top is wired. The model bench (`python3 -m kadlim.model bench`, bench `model` of signoff/kadlim.toml) takes every parameter from block runs at the corner it runs at: a DC transfer of three stages in a row and an AC run of one loaded stage, DC sweeps of both rectifier cells, the RSSI block and the offset loop, and a .noise run of the chain. The OTA's share, mirror pole and input pole are fitted to the magnitude of its transconductance into a held integrator. The fit leaves out about 150 ns of the OTA's excess phase, so the model's passband near 250 kHz reads flatter than the transistors', and the model is not used for the loop's peaking. It then runs the model, and the transistor chain with the same source and load, at the six levels of the RSSI bench. The table gives the run `signoff sim signoff/kadlim.toml model --corner tt`, with the stage extracted in both the block runs and the chain. The largest difference is 0.14 dB, and the model's own conformity is 0.21 dB with a slope of 2.885 mV/dB, against 2.881 mV/dB on transistors. The rectifier law fits its DC sweeps within 7.6 nA of a 1.48 uA tail.
+`model/kadlim_model.spice` wires them as kadlim_top is wired. The model bench (`python3 -m kadlim.model bench`, bench `model` of signoff/kadlim.toml) takes every parameter from block runs at the corner it runs at: a DC transfer of three stages in a row and an AC run of one loaded stage, DC sweeps of both rectifier cells, the RSSI block and the offset loop, and a .noise run of the chain. The OTA's share, mirror pole and input pole are fitted to the magnitude of its transconductance into a held integrator. The fit leaves out about 150 ns of the OTA's excess phase, so the model's passband near 250 kHz reads flatter than the transistors', and the model is not used for the loop's peaking. It then runs the model, and the transistor chain with the same source and load, at the six levels of the RSSI bench. The table gives the run `signoff sim signoff/kadlim.toml model --corner tt`, with the stage extracted in both the block runs and the chain. The largest difference is 0.18 dB, and the model's own conformity is 0.20 dB with a slope of 2.835 mV/dB, against 2.825 mV/dB on transistors. The rectifier law fits its DC sweeps within 7.6 nA of a 1.48 uA tail.
 
 | Level (mV peak) | Transistors (mV) | Model (mV) | Difference (dB) |
 |---:|---:|---:|---:|
-| 0.316 | 746.18 | 745.77 | -0.14 |
-| 1 | 773.82 | 773.61 | -0.07 |
-| 3.16 | 802.67 | 802.53 | -0.05 |
-| 10 | 831.73 | 831.60 | -0.04 |
-| 31.6 | 860.79 | 860.65 | -0.05 |
-| 100 | 889.86 | 889.69 | -0.06 |
+| 0.316 | 752.12 | 752.09 | -0.01 |
+| 1 | 779.24 | 779.47 | +0.08 |
+| 3.16 | 807.52 | 807.89 | +0.13 |
+| 10 | 836.00 | 836.45 | +0.16 |
+| 31.6 | 864.47 | 864.97 | +0.18 |
+| 100 | 893.02 | 893.51 | +0.17 |
 
 For records too long for transistors the model carries a seeded noise source at its input, sized from the chain's whole input density at 4.092 MHz (39.2 nV/rtHz at tt, source resistors included) and a 5 ns sample time. `make rssi-sweep` sweeps it from 100 mV down to 3 uV peak in 2.5 dB steps, once with and once without the noise, and writes [rssi-sweep.md](rssi-sweep.md). Noise lifts the RSSI by 0.3 dB at 0.316 mV and by 1 dB at -71.5 dBV (0.27 mV peak). Each noisy level is averaged over 27 us, so the lift scatters by about +/-0.3 dB.
 
@@ -160,15 +166,18 @@ The stage is carried over from Design of the 96.5 uW Limiting Amplifier Using a 
 | Feedback-pair sinks | | degenerated by 100 kOhm of res_high_po, no cascode | their noise current into stage 1's folding nodes falls by about 2.4 times in power at no current |
 | Demodulator interface | inverter pair on the last stage | kadlim_slice: a five-transistor comparator and a small driver a side, on the inverters' rail | the last stage cannot reach the inverter's threshold on DC, and a decision before the inverter keeps its threshold spread out of the duty |
 | Bias | | one PTAT reference, cascoded lines, common-mode reference | one reference for the whole IP, and constant gm of the weak-inversion pairs over temperature |
-| Power | 96.5 uW, limiter alone | 349 uW, the whole IP with iref | rectifiers, offset loop, RSSI and bias added |
+| Power | 96.5 uW, limiter alone | 336 uW, the whole IP with iref and the slice | rectifiers, offset loop, RSSI and bias added |
 
 ## Known limits
 
-These rows of the specification or the design plan are not met. Each stays in `signoff/pending` with its best figure.
+These items are not met. Each stays in `signoff/pending` with its best figure. The first is a project row; no row of the specification is missed.
 
 | Item | Best figure | Notes |
 |---|---|---|
-| Duty cycle over mismatch (47 to 53%) | 6 of 32 samples outside, 45.80 to 52.99% | the offset loop's OTA offset reaches the duty through the limited output's finite edges (doc/notes/limit-duty-mismatch.md) |
-| Output offset over mismatch (within 50 mV) | 79 of 80 samples within -13.7 to +8.2 mV, and one sample at ss_cold, -40 C finds no operating point | doc/notes/offset-operating-point.md |
-| Offset-loop range (15 mV at the input) | balances at tt, ss_cold and ss_hot, while start-up takes 240 us at tt and 249 us at ss_hot and does not settle at ss_cold | doc/recorded-runs.md |
-| Stage output common mode over mismatch (plan: 10 mV) | -31 to +49 mV | doc/notes/common-mode-reference-matching.md |
+| Inverter duty over mismatch (project row), 47 to 53% | 46.96% at ss_cold sample 10, the other 31 samples inside | the chain's own duty is 47.60% in that sample; three attempts in doc/notes/slice-comparator.md |
+| Input noise budget of the plan, 36 nV/rtHz at ss_hot | 39.19 nV/rtHz at ss_hot, 34.19 at tt (the row's 40 is met) | a first stage of its own with a wider pair reached 35.97 on the schematic and needs a second drawn cell (doc/notes/first-stage-cell.md) |
+| Offset-loop range, 15 mV at the input | holds 15 mV at ss_cold and ss_hot on nominal devices with no margin, ctrl at -0.33 V against the plan's 0.25 V | DC sweeps in 5 mV steps, no mismatch sample (doc/notes/offset-ota-budget.md) |
+| Stage output common mode over mismatch, plan 10 mV | -30.0 to +45.1 mV over 20 samples at each slow corner, +12.0 to +23.9 mV nominal | doc/notes/shared-common-mode-reference.md |
+| Slice delay, plan 2.4 ns | 4.98 to 8.25 ns after the differential zero crossing, common to both edges | the edge-delay difference, 0.46 to 0.91 ns, is what moves the duty (doc/notes/slice-comparator.md) |
+
+The slice draws 9.3 uA at a noiseless balance (see the current table), which no row judges.

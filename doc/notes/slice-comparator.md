@@ -45,3 +45,18 @@ f_high is 9.08 MHz at ss_hot and 10.23 MHz at tt, with f_low at 110.2 and 111.7 
 - Nothing in the driver may be biased from vbn (doc/notes/slice-starve-coupling.md).
 
 Figures come from the schematic of the slice with the stage extracted: `signoff sim signoff/kadlim.toml limit --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`, `limit --corner ss_cold --samples 4`, `ac --corner ss_hot,tt --samples 0`, `slice --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` and `slice --corner tt,ss_cold --samples 16`. The common-mode range comes from a scratch copy of the slice bench with the common mode stepped. The 32 limit mismatch runs were not made.
+
+## Duty over mismatch in the merged chain
+
+In CI (doc/notes/ci-time.md) slice_duty_mismatch reads 46.96% at ss_cold sample 10, 0.04 point under its limit, and the other 31 samples lie inside. In that sample the chain's own duty is 47.60% (limit_duty_mismatch is met), and the slice's comparator offset and edge-delay difference (-1.29 ns there) take another 0.64 point. The row stays in signoff/pending.
+
+Attempts, each on a copy of the merged chain with the drawn stage extracted and the other blocks as schematics:
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | the coupled design biased from a threshold replica (slice-coupled-replica.md) | the inverters' own threshold spread gave about 1.5 points of duty sigma; two of three ss_cold samples missed |
+| 2 | comparator mirror W=1 L=2 | less offset, but about 2 ns more edge-delay difference, and one inverter read 53.32% at ff_cold on nominal devices |
+| 3a | comparator input pair W=1 L=3 | ss_cold sample 10 reads 46.76%, worse (`signoff sim signoff/kadlim.toml limit --corner ss_cold --samples 16`) |
+| 3b | comparator input pair W=2 L=2 | ss_cold sample 10 reads 47.05%, but the pair's gate capacitance peaks the chain and f_high falls to 6.16 MHz at ss_hot (`ac` at ss_hot) |
+
+The chain's duty spread itself leaves little room (47.60% in this sample), so the next step is there: the OTA's remaining offset (1.6 mV sigma) and the stage's, against about 0.2 point of duty a millivolt.
