@@ -43,7 +43,8 @@ The gain stage, with its common-mode feedback and output rectifier, is the drawn
 | Reference current iref at 27 C, PTAT | | 2.0 | | uA |
 | Source resistance, each side | | 10 | | kOhm |
 | IF | | 4.092 | | MHz |
-| Load on outp and outn | | one sky130_fd_sc_hd__inv_1 each | | |
+| Load on dinp and dinn | | one sky130_fd_sc_hd__inv_1 each, on vlogic | | |
+| Logic supply vlogic, run equal to vdd in every testbench | 1.6 | 1.8 | 1.98 | V |
 
 ## Electrical characteristics
 
