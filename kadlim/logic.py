@@ -55,13 +55,9 @@ def crossing_errors(time, vdiff, signal, sense, supply, start, stop, period):
     return errors[0], errors[1]
 
 
-def worst_skew(time, vdiff, inputs, supply, start, stop, period):
-    """Largest crossing-time error over every edge of every (signal, sense) input, s."""
-    worst = 0.0
-    for signal, sense in inputs:
-        for error in crossing_errors(time, vdiff, signal, sense, supply, start, stop, period):
-            worst = max(worst, float(np.abs(error).max()))
-    return worst
+def worst_skew(errors):
+    """Largest crossing-time error over the (rising, falling) errors of every input, s."""
+    return max(float(np.abs(error).max()) for pair in errors for error in pair)
 
 
 def trip_point(sweep, signal, supply):

@@ -76,15 +76,12 @@ def logic_figures(table, options):
 
     # the p input follows outp and the n input outn
     inputs = [(table["slicep"], 1), (table["slicen"], -1)]
-    differences = []
-    for signal, sense in inputs:
-        rising, falling = crossing_errors(time, vdiff, signal, sense, supply, start, stop,
-                                          options.period)
-        differences.append(float(rising.mean() - falling.mean()))
+    errors = [crossing_errors(time, vdiff, signal, sense, supply, start, stop, options.period)
+              for signal, sense in inputs]
+    differences = [float(rising.mean() - falling.mean()) for rising, falling in errors]
     return [("logic_rail_pct", rail_distance_pct(time, outputs, supply, start, stop)),
             ("logic_duty_pct", output_duty_pct(time, outputs, supply, start, stop)),
-            ("logic_skew_ns", 1e9 * worst_skew(time, vdiff, inputs, supply, start, stop,
-                                               options.period)),
+            ("logic_skew_ns", 1e9 * worst_skew(errors)),
             ("logic_edge_difference_ns", 1e9 * max(differences, key=abs))]
 
 

@@ -72,10 +72,10 @@ def test_worst_skew_either_order():
     time, vdiff = tone()
     small = (delayed(time, 1, 1e-9, 0.5e-9), 1)
     large = (delayed(time, -1, 0.2e-9, -3e-9), -1)
-    assert worst_skew(time, vdiff, [small, large], 1.8, START, STOP, PERIOD) == \
-        pytest.approx(3e-9, abs=0.02e-9)
-    assert worst_skew(time, vdiff, [large, small], 1.8, START, STOP, PERIOD) == \
-        pytest.approx(3e-9, abs=0.02e-9)
+    errors = {name: crossing_errors(time, vdiff, signal, sense, 1.8, START, STOP, PERIOD)
+              for name, (signal, sense) in (("small", small), ("large", large))}
+    assert worst_skew([errors["small"], errors["large"]]) == pytest.approx(3e-9, abs=0.02e-9)
+    assert worst_skew([errors["large"], errors["small"]]) == pytest.approx(3e-9, abs=0.02e-9)
 
 
 def test_crossing_wrong_sense():
