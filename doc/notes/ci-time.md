@@ -18,5 +18,6 @@ The limit testbench makes three 4 us runs at a 2 ns step limit (doc/notes/limit-
 |---|---|---|---|---|---|---|
 | first | 2d2b9f5 | 12 min 49 s | 97.3 min | 698 s | 47 s | FAIL, slice_duty_mismatch 46.96% at ss_cold sample 10 |
 | second | 6862422 | 12 min 36 s | 96.5 min | 678 s | 54 s | OPEN, with slice_duty_mismatch pending; kadlim_stage PASS |
+| third | f5cc75f | 12 min 20 s | 94.8 min | 669 s | 45 s | OPEN, with slice_duty_mismatch pending; kadlim_stage PASS |
 
-The CPU time of the last run, 96.5 minutes, is under the 150-minute budget. Only documents changed after it. On 2 cores the same work would take about 48 minutes plus the serial steps (the layout build, pytest and the stage's own sign-off, under a minute together), inside the 120-minute limit with room for the blocks still to be drawn.
+The CPU time of the last run, 94.8 minutes, is under the 150-minute budget. On 2 cores the same work would take about 48 minutes plus the serial steps (the layout build, pytest and the stage's own sign-off, under a minute together), inside the 120-minute limit with room for the blocks still to be drawn.
