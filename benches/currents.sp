@@ -39,7 +39,7 @@ xs7 vdd_s7 0 o6p o6n outp outn f7p f7n isum vcm vbn vbnc vbpc senseref vbp kadli
 xota vdd_ota 0 outp outn ctrl vcm vbo vbn kadlim_ota
 xocl vdd_ocl 0 ctrl f1p f1n vcm vbn kadlim_ocl
 * the slice on the inverters' rail, metered apart
-vlogic vlogic 0 {vdd}
+vlogic vlogic 0 {vlogic}
 vmslice vlogic vlogic_slice 0
 xslice vlogic_slice 0 outp outn dinp dinn vbn kadlim_slice
 xrssi vdd_rssi 0 isum rssi vbn vbnc kadlim_rssi
@@ -50,7 +50,7 @@ rsp vcm inp 10k
 rsn vcm inn 10k
 
 * LOAD
-vload vload 0 {vdd}
+vload vload 0 {vlogic}
 xloadp dinp 0 0 vload vload demodp sky130_fd_sc_hd__inv_1
 xloadn dinn 0 0 vload vload demodn sky130_fd_sc_hd__inv_1
 

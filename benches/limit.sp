@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 * iref_ptat=0 holds the reference at a constant 2 uA, for the crossings run
 .param iref_ptat=1
 biref vdd iref i = 2u*(1 + {iref_ptat}*((temper+273.15)/300.15 - 1))
-vlogic vlogic 0 {vdd}
+vlogic vlogic 0 {vlogic}
 xdut vdd 0 vlogic inp inn outp outn dinp dinn rssi vcm iref kadlim_top
 
 * SOURCE
@@ -19,7 +19,7 @@ rsp sp inp 10k
 rsn sn inn 10k
 
 * LOAD
-vload vload 0 {vdd}
+vload vload 0 {vlogic}
 xloadp dinp 0 0 vload vload demodp sky130_fd_sc_hd__inv_1
 xloadn dinn 0 0 vload vload demodn sky130_fd_sc_hd__inv_1
 
@@ -41,7 +41,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 set dat = .dat
-save v(outp) v(outn) v(xdut.ctrl) v(vcm) v(vdd) i(vdd) i(vload) i(vlogic)
+save v(outp) v(outn) v(xdut.ctrl) v(vcm) v(vdd) v(vlogic) i(vdd) i(vload) i(vlogic)
 save v(dinp) v(dinn) v(demodp) v(demodn) v(vload)
 
 * NATURAL OPERATING POINT
@@ -133,9 +133,10 @@ meas tran idd avg i(vdd) from=1u to=4u
 meas tran iload avg i(vload) from=1u to=4u
 meas tran ilogic avg i(vlogic) from=1u to=4u
 meas tran vsupply avg v(vdd) from=1u to=4u
-let power = -(idd + ilogic)*vsupply*1e6
-let logicpower = -ilogic*vsupply*1e6
-let loadpower = -iload*vsupply*1e6
+meas tran vlogicsupply avg v(vlogic) from=1u to=4u
+let power = -(idd*vsupply + ilogic*vlogicsupply)*1e6
+let logicpower = -ilogic*vlogicsupply*1e6
+let loadpower = -iload*vlogicsupply*1e6
 echo "power_uw = $&power"
 echo "load_power_uw = $&loadpower"
 echo "logic_power_uw = $&logicpower"

@@ -12,9 +12,9 @@ ep outp vcm diff 0 0.5
 en outn vcm diff 0 -0.5
 
 * SLICE AND INVERTER PAIR
-vlogic vlogic 0 {vdd}
+vlogic vlogic 0 {vlogic}
 xslice vlogic 0 outp outn dinp dinn vbn kadlim_slice
-vload vload 0 {vdd}
+vload vload 0 {vlogic}
 xinvp dinp 0 0 vload vload demodp sky130_fd_sc_hd__inv_1
 xinvn dinn 0 0 vload vload demodn sky130_fd_sc_hd__inv_1
 

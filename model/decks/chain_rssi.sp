@@ -1,7 +1,7 @@
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
 biref vdd iref i = 2u*(temper+273.15)/300.15
-vlogic vlogic 0 {vdd}
+vlogic vlogic 0 {vlogic}
 xdut vdd 0 vlogic inp inn outp outn dinp dinn rssi vcm iref kadlim_top
 
 * SOURCE
@@ -12,7 +12,7 @@ rsp sp inp 10k
 rsn sn inn 10k
 
 * LOAD
-vload vload 0 {vdd}
+vload vload 0 {vlogic}
 xloadp dinp 0 0 vload vload demodp sky130_fd_sc_hd__inv_1
 xloadn dinn 0 0 vload vload demodn sky130_fd_sc_hd__inv_1
 

@@ -85,7 +85,7 @@ Run the tests and the sign-off:
 | Chain, included by the testbenches | `spice/kadlim_top.spice` | vdd vss vlogic inp inn outp outn dinp dinn rssi vcm iref |
 | Behavioural model of the chain, Verilog-A | `model/*.va`, `model/kadlim_model.spice` | vdd vss inp inn outp outn rssi vcm |
 
-iref is 2 uA at 27 C and proportional to absolute temperature. The testbenches source it from vdd, drive the input through 10 kOhm per side referred to vcm, and load kadlim_slice with a sky130_fd_sc_hd inverter pair on its own supply, whose power is reported apart (`load_power_uw`). The slice runs from vlogic, the inverters' rail, which each testbench feeds from its own source at vdd. Its current counts in Kadlim's power.
+iref is 2 uA at 27 C and proportional to absolute temperature. The testbenches source it from vdd, drive the input through 10 kOhm per side referred to vcm, and load kadlim_slice with a sky130_fd_sc_hd inverter pair on its own supply, whose power is reported apart (`load_power_uw`). The slice runs from vlogic, the inverters' rail, which each testbench feeds from its own source at the corner's logic supply (`{vlogic}`: 1.8 V at tt, 1.6 V at ss_cold and ff_hot, 1.98 V at ss_hot and ff_cold). Its current counts in Kadlim's power at vlogic.
 
 ## Testbenches
 

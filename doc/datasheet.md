@@ -44,7 +44,7 @@ The gain stage, with its common-mode feedback and output rectifier, is the drawn
 | Source resistance, each side | | 10 | | kOhm |
 | IF | | 4.092 | | MHz |
 | Load on dinp and dinn | | one sky130_fd_sc_hd__inv_1 each, on vlogic | | |
-| Logic supply vlogic, run equal to vdd in every testbench | 1.6 | 1.8 | 1.98 | V |
+| Logic supply vlogic, set apart from vdd by each corner (1.6 V at ss_cold and ff_hot, 1.98 V at ss_hot and ff_cold) | 1.6 | 1.8 | 1.98 | V |
 
 ## Electrical characteristics
 
