@@ -22,14 +22,22 @@ $(addprefix sim-,$(BENCHES)): sim-%: deps
 
 test: pytest signoff
 
-# the drawn stage, rebuilt from scratch so no stale cell is read back
+# LAYOUT
+# every drawn cell, rebuilt from scratch so no stale cell is read back; each script runs in a
+# folder of its own, because the device cells of two blocks may share names there
 PDK_ROOT ?= /opt/pdk
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(basename $(notdir $(wildcard layout/kadlim_*.tcl)))
 layout:
 	rm -rf build/layout
-	mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/kadlim_stage.tcl > magic.log 2>&1 < /dev/null
-	test -s build/layout/kadlim_stage.gds
+	$(MAKE) --no-print-directory -j $(JOBS) $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/common.tcl
+	rm -rf build/layout/$*
+	mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../../layout/$*.tcl > magic.log 2>&1 < /dev/null
+	test -s build/layout/$*/$*.gds
+	mv build/layout/$*/$*.gds $@
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
