@@ -415,3 +415,44 @@ proc well_over {cells} {
     }
     paint_box nwell [expr {$x1-0.18}] [expr {$y1-0.18}] [expr {$x2+0.18}] [expr {$y2+0.18}]
 }
+
+# UPPER METALS
+# via4 is 1.18 um square in metal 4; metal 5 is at least 1.6 um wide
+proc via4 {x y} {
+    square metal4 $x $y 0.59
+    square metal5 $x $y 0.8
+    square via4 $x $y 0.59
+}
+
+proc m3h {y x1 x2} {
+    paint_box metal3 [expr {min($x1,$x2)-0.17}] [expr {$y-0.17}] [expr {max($x1,$x2)+0.17}] [expr {$y+0.17}]
+}
+
+proc m5h {y x1 x2} {
+    paint_box metal5 [expr {min($x1,$x2)-0.8}] [expr {$y-0.8}] [expr {max($x1,$x2)+0.8}] [expr {$y+0.8}]
+}
+
+proc m5v {x y1 y2} {
+    paint_box metal5 [expr {$x-0.8}] [expr {min($y1,$y2)-0.8}] [expr {$x+0.8}] [expr {max($y1,$y2)+0.8}]
+}
+
+# via2 and via3 stacked on one m2 point, so an m4 route lands on a cell's pin
+proc stack {x y} {
+    via2 $x $y
+    via3 $x $y
+}
+
+# Labels of a saved .mag file: name to the centre of its label box, in um
+proc mag_labels {file} {
+    set handle [open $file]
+    set scale 0.01
+    set found [dict create]
+    while {[gets $handle line] >= 0} {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> up down]} { set scale [expr {0.01*$up/$down}] }
+        if {[regexp {^[rf]label \S+ (?:\S+ )?(-?\d+) (-?\d+) (-?\d+) (-?\d+) \S+ (?:.* )?(\S+)$} $line -> x1 y1 x2 y2 name]} {
+            dict set found $name [list [expr {($x1+$x2)*$scale/2.0}] [expr {($y1+$y2)*$scale/2.0}]]
+        }
+    }
+    close $handle
+    return $found
+}

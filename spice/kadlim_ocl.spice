@@ -2,8 +2,57 @@
 .subckt kadlim_ocl vdd vss ctrl foldp foldn vcm vbn
 
 * INTEGRATOR
-* 84 pF against the OTA's 100 nA tail, about 1 V/ms at ss_cold, with the loop crossing over near 40 kHz
-Xc1 ctrl vcm sky130_fd_pr__cap_mim_m3_1 w=205 l=205
+* 84 pF against the OTA's 100 nA tail, about 1 V/ms at ss_cold, with the loop crossing over near 40 kHz.
+* The kit's MIM cell is drawn at most 30 um a side, so the capacitor is 49 equal units of 29.12 um.
+Xc1 ctrl vcm sky130_fd_pr__cap_mim_m3_1 w=29.12 l=29.12
+Xc2 ctrl vcm sky130_fd_pr__cap_mim_m3_1 w=29.12 l=29.12
+Xc3 ctrl vcm sky130_fd_pr__cap_mim_m3_1 w=29.12 l=29.12
+Xc4 ctrl vcm sky130_fd_pr__cap_mim_m3_1 w=29.12 l=29.12
+Xc5 ctrl vcm sky130_fd_pr__cap_mim_m3_1 w=29.12 l=29.12
+Xc6 ctrl vcm sky130_fd_pr__cap_mim_m3_1 w=29.12 l=29.12
+Xc7 ctrl vcm sky130_fd_pr__cap_mim_m3_1 w=29.12 l=29.12
+Xc8 ctrl vcm sky130_fd_pr__cap_mim_m3_1 w=29.12 l=29.12
+Xc9 ctrl vcm sky130_fd_pr__cap_mim_m3_1 w=29.12 l=29.12
+Xc10 ctrl vcm sky130_fd_pr__cap_mim_m3_1 w=29.12 l=29.12
+Xc11 ctrl vcm sky130_fd_pr__cap_mim_m3_1 w=29.12 l=29.12
+Xc12 ctrl vcm sky130_fd_pr__cap_mim_m3_1 w=29.12 l=29.12
+Xc13 ctrl vcm sky130_fd_pr__cap_mim_m3_1 w=29.12 l=29.12
+Xc14 ctrl vcm sky130_fd_pr__cap_mim_m3_1 w=29.12 l=29.12
+Xc15 ctrl vcm sky130_fd_pr__cap_mim_m3_1 w=29.12 l=29.12
+Xc16 ctrl vcm sky130_fd_pr__cap_mim_m3_1 w=29.12 l=29.12
+Xc17 ctrl vcm sky130_fd_pr__cap_mim_m3_1 w=29.12 l=29.12
+Xc18 ctrl vcm sky130_fd_pr__cap_mim_m3_1 w=29.12 l=29.12
+Xc19 ctrl vcm sky130_fd_pr__cap_mim_m3_1 w=29.12 l=29.12
+Xc20 ctrl vcm sky130_fd_pr__cap_mim_m3_1 w=29.12 l=29.12
+Xc21 ctrl vcm sky130_fd_pr__cap_mim_m3_1 w=29.12 l=29.12
+Xc22 ctrl vcm sky130_fd_pr__cap_mim_m3_1 w=29.12 l=29.12
+Xc23 ctrl vcm sky130_fd_pr__cap_mim_m3_1 w=29.12 l=29.12
+Xc24 ctrl vcm sky130_fd_pr__cap_mim_m3_1 w=29.12 l=29.12
+Xc25 ctrl vcm sky130_fd_pr__cap_mim_m3_1 w=29.12 l=29.12
+Xc26 ctrl vcm sky130_fd_pr__cap_mim_m3_1 w=29.12 l=29.12
+Xc27 ctrl vcm sky130_fd_pr__cap_mim_m3_1 w=29.12 l=29.12
+Xc28 ctrl vcm sky130_fd_pr__cap_mim_m3_1 w=29.12 l=29.12
+Xc29 ctrl vcm sky130_fd_pr__cap_mim_m3_1 w=29.12 l=29.12
+Xc30 ctrl vcm sky130_fd_pr__cap_mim_m3_1 w=29.12 l=29.12
+Xc31 ctrl vcm sky130_fd_pr__cap_mim_m3_1 w=29.12 l=29.12
+Xc32 ctrl vcm sky130_fd_pr__cap_mim_m3_1 w=29.12 l=29.12
+Xc33 ctrl vcm sky130_fd_pr__cap_mim_m3_1 w=29.12 l=29.12
+Xc34 ctrl vcm sky130_fd_pr__cap_mim_m3_1 w=29.12 l=29.12
+Xc35 ctrl vcm sky130_fd_pr__cap_mim_m3_1 w=29.12 l=29.12
+Xc36 ctrl vcm sky130_fd_pr__cap_mim_m3_1 w=29.12 l=29.12
+Xc37 ctrl vcm sky130_fd_pr__cap_mim_m3_1 w=29.12 l=29.12
+Xc38 ctrl vcm sky130_fd_pr__cap_mim_m3_1 w=29.12 l=29.12
+Xc39 ctrl vcm sky130_fd_pr__cap_mim_m3_1 w=29.12 l=29.12
+Xc40 ctrl vcm sky130_fd_pr__cap_mim_m3_1 w=29.12 l=29.12
+Xc41 ctrl vcm sky130_fd_pr__cap_mim_m3_1 w=29.12 l=29.12
+Xc42 ctrl vcm sky130_fd_pr__cap_mim_m3_1 w=29.12 l=29.12
+Xc43 ctrl vcm sky130_fd_pr__cap_mim_m3_1 w=29.12 l=29.12
+Xc44 ctrl vcm sky130_fd_pr__cap_mim_m3_1 w=29.12 l=29.12
+Xc45 ctrl vcm sky130_fd_pr__cap_mim_m3_1 w=29.12 l=29.12
+Xc46 ctrl vcm sky130_fd_pr__cap_mim_m3_1 w=29.12 l=29.12
+Xc47 ctrl vcm sky130_fd_pr__cap_mim_m3_1 w=29.12 l=29.12
+Xc48 ctrl vcm sky130_fd_pr__cap_mim_m3_1 w=29.12 l=29.12
+Xc49 ctrl vcm sky130_fd_pr__cap_mim_m3_1 w=29.12 l=29.12
 
 * FEEDBACK PAIR
 * ctrl high pulls on foldp, which lowers the chain's outp. lvt lifts both sources about 0.1 V, so

@@ -53,6 +53,9 @@ Xfs mgate vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps
 * point. Charging it from 0 V through the mirror put the same charge on ctrl and tripled start-up.
 * 9.8 pF left a closed-loop root near 10 kHz that carried a fifth of the error after power-up,
 * so the slowest start-up sample at ss_cold took 217 us.
-Xcmt mirror vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* The top capacitor is two equal 28.23 um units, because the layout generator stops at 30 um;
+* their area and perimeter give the 3.23 pF of one 40 x 40 um plate.
+Xcmt1 mirror vdd sky130_fd_pr__cap_mim_m3_1 w=28.23 l=28.23
+Xcmt2 mirror vdd sky130_fd_pr__cap_mim_m3_1 w=28.23 l=28.23
 Xcmb mirror vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends

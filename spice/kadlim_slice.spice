@@ -30,8 +30,4 @@ Xn5 tailn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps
 * N SIDE DRIVER
 Xn6 dinn decisionn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xn7 dinn decisionn vlogic vlogic sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* WIRE LOADS
-Cwp dinp vss 1f
-Cwn dinn vss 1f
 .ends

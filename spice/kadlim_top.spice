@@ -29,25 +29,52 @@ Xslice vlogic vss outp outn dinp dinn vbn kadlim_slice
 Xrssi vdd vss isum rssi vbn vbnc kadlim_rssi
 
 * WIRE LOADS
-* Estimates for the routes between cells. The drawn stage carries its own wiring, so each
-* stage output keeps 5 fF for about 25 um of metal 2 to the next cell. The summing line and
-* ctrl cross the whole row, ctrl as about 400 um of metal 3 between grounded shields.
-Cw1p o1p vss 5f
-Cw1n o1n vss 5f
-Cw2p o2p vss 5f
-Cw2n o2n vss 5f
-Cw3p o3p vss 5f
-Cw3n o3n vss 5f
-Cw4p o4p vss 5f
-Cw4n o4n vss 5f
-Cw5p o5p vss 5f
-Cw5n o5n vss 5f
-Cw6p o6p vss 5f
-Cw6n o6n vss 5f
-Cw7p outp vss 5f
-Cw7n outn vss 5f
+* Estimates for the routes between cells, set to cover the macro's flat extraction net by net
+* (doc/routes.md). Each inter-stage output carries about 7.7 fF of metal 4 and its jog; stage
+* 7's outputs also carry the sense lines under the slice to the OTA and the columns to their
+* pins, and stage 1's folding nodes the run over stage 1 to the integrator.
+Cw1p o1p vss 8f
+Cw1n o1n vss 8f
+Cw2p o2p vss 8f
+Cw2n o2n vss 8f
+Cw3p o3p vss 8f
+Cw3n o3n vss 8f
+Cw4p o4p vss 8f
+Cw4n o4n vss 8f
+Cw5p o5p vss 8f
+Cw5n o5n vss 8f
+Cw6p o6p vss 8f
+Cw6n o6n vss 8f
+Cw7p outp vss 18f
+Cw7n outn vss 18f
+Cwinp inp vss 8f
+Cwinn inn vss 8f
+Cwf1p f1p vss 16f
+Cwf1n f1n vss 16f
+Cwf2p f2p vss 1f
+Cwf2n f2n vss 1f
+Cwf3p f3p vss 1f
+Cwf3n f3n vss 1f
+Cwf4p f4p vss 1f
+Cwf4n f4n vss 1f
+Cwf5p f5p vss 1f
+Cwf5n f5n vss 1f
+Cwf6p f6p vss 1f
+Cwf6n f6n vss 1f
+Cwf7p f7p vss 1f
+Cwf7n f7n vss 1f
+* the shared lines run the length of the row on metal 5 and through the channel under it
 Cwsum isum vss 150f
-Cwf1p f1p vss 5f
-Cwf1n f1n vss 5f
 Cwctrl ctrl vss 80f
+Cwvbn vbn vss 140f
+Cwvbnc vbnc vss 160f
+Cwvbpc vbpc vss 130f
+Cwvbp vbp vss 120f
+Cwsense senseref vss 120f
+Cwvcm vcm vss 160f
+Cwvbo vbo vss 20f
+Cwiref iref vss 35f
+Cwdinp dinp vss 25f
+Cwdinn dinn vss 25f
+Cwrssi rssi vss 20f
 .ends
