@@ -1,4 +1,7 @@
-"""Write a PNG of the drawn stage from its GDS (generates doc/kadlim_stage.png)."""
+"""Write a PNG of a drawn cell from its GDS (generates doc/kadlim_stage.png and doc/kadlim_top.png).
+
+Run as: $PYTHON_EXE doc/layout_picture.py build/layout/CELL.gds doc/CELL.png [WIDTH]
+"""
 
 import sys
 
@@ -15,6 +18,9 @@ LAYERS = [
     ((68, 20), 0x6fa8dc),  # metal 1
     ((69, 20), 0xf6b26b),  # metal 2
     ((70, 20), 0x8e7cc3),  # metal 3
+    ((89, 44), 0xcc4125),  # MIM capacitor
+    ((71, 20), 0x38761d),  # metal 4
+    ((72, 20), 0x999999),  # metal 5
 ]
 
 
@@ -29,7 +35,7 @@ def main(gds, png, width=600):
         props.source = f"{layer}/{datatype}@1"
         props.fill_color = colour
         props.frame_color = colour
-        props.dither_pattern = 0 if layer in (64, 65) else 5
+        props.dither_pattern = 0 if layer in (64, 65) else (1 if layer == 72 else 5)
         props.transparent = True
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
@@ -41,4 +47,4 @@ def main(gds, png, width=600):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1], sys.argv[2])
+    main(sys.argv[1], sys.argv[2], *(int(value) for value in sys.argv[3:4]))

@@ -71,6 +71,17 @@ proc bus {y x1 x2} {
     via3 $x2 $y
 }
 
+# Stacked vias from metal 1 up to metal 3 or metal 4
+proc stack3 {x y} {
+    via1 $x $y
+    via2 $x $y
+}
+
+proc stack4 {x y} {
+    stack3 $x $y
+    via3 $x $y
+}
+
 proc label_at {name layer x y} {
     paint_box $layer [expr {$x-0.05}] [expr {$y-0.05}] [expr {$x+0.05}] [expr {$y+0.05}]
     label $name c $layer
@@ -181,6 +192,36 @@ proc resistor {cell group {extra {}}} {
     make_device $cell $generator [list w $width l [format "%.2f" $leg] nx $legs snake 1 {*}$extra]
 }
 
+# MIM CAPACITORS
+# A MIM cell has no guard ring, so its bounds are those of its bottom plate. Its top plate is
+# the extent of mimcap, or of another layer when one is named (mimcapcontact gives the contact).
+proc mim {cell params {plate mimcap}} {
+    make_device $cell sky130_fd_pr__cap_mim_m3_1 $params
+    set ::cell($cell,bounds) [bounds [mag_rects $cell.mag metal3]]
+    set ::cell($cell,plate) [bounds [mag_rects $cell.mag $plate]]
+}
+
+# Top plate of a placed MIM cell, as x1 y1 x2 y2
+proc plate {cell} {
+    lassign $::cell($cell,plate) x1 y1 x2 y2
+    lassign $::at($cell) x y
+    return [list [expr {$x+$x1}] [expr {$y+$y1}] [expr {$x+$x2}] [expr {$y+$y2}]]
+}
+
+proc plate_x {cell} {
+    lassign [plate $cell] x1 y1 x2 y2
+    return [expr {($x1+$x2)/2.0}]
+}
+
+# Bottom plate of a placed MIM cell at height y, by a via2 under the generator's via3 column,
+# where the plate's metal 3 reaches furthest past the MIM; m3 may not come near the top plate
+proc bottom_plate_via {cell y} {
+    lassign $::cell($cell,bounds) x1 y1 x2 y2
+    set x [expr {[centre_x $cell] + $x2 - 0.28}]
+    via2 $x $y
+    return $x
+}
+
 # INSTANCES
 proc place {cell x y} {
     load $::top
@@ -222,6 +263,25 @@ proc below {cell neighbour x {gap -0.17}} {
     place $cell $x [expr {[ring_edge $neighbour bottom] - $gap - [half_height $cell]}]
 }
 
+proc left_of {cell neighbour {gap -0.17}} {
+    place $cell [expr {[ring_edge $neighbour left] - $gap - [half_width $cell]}] [centre_y $neighbour]
+}
+
+proc above {cell neighbour x {gap -0.17}} {
+    place $cell $x [expr {[ring_edge $neighbour top] + $gap + [half_height $cell]}]
+}
+
+# Place a cell by the top left corner of its bounds
+proc place_corner {cell x y} {
+    lassign $::cell($cell,bounds) x1 y1 x2 y2
+    place $cell [expr {$x - $x1}] [expr {$y - $y2}]
+}
+
+# Place a cell with the bottom of its bounds at y
+proc place_on {cell x y} {
+    place $cell $x [expr {$y - [lindex $::cell($cell,bounds) 1]}]
+}
+
 # TERMINALS
 proc stripe_x {cell index} {
     lassign [lindex $::cell($cell,stripes) $index] x1 y1 x2 y2
@@ -236,6 +296,9 @@ proc track_y {cell offset} {
     lassign [lindex $::cell($cell,stripes) 0] x1 y1 x2 y2
     return [expr {[centre_y $cell] + ($y1+$y2)/2.0 + $offset}]
 }
+
+# Middle of a single-finger device's diffusion contacts
+proc row_y {cell} { return [track_y $cell 0] }
 
 proc pads {cell side} {
     if {$side eq "top"} { return $::cell($cell,top) }
@@ -368,6 +431,48 @@ proc ring_tap {cell side at} {
     return [list $px $py]
 }
 
+# Tie a stripe to its own guard ring: in local interconnect through the top or bottom bar, or in
+# metal 1 to an mcon on the left or right bar
+proc stripe_to_ring {cell stripe side} {
+    if {$side eq "left" || $side eq "right"} {
+        set x [stripe_x $cell $stripe]
+        set y [track_y $cell 0]
+        if {$side eq "left"} { set bar [expr {[ring_edge $cell left] + 0.085}] } else { set bar [expr {[ring_edge $cell right] - 0.085}] }
+        square mcon $bar $y 0.085
+        paint_box metal1 [expr {$bar - 0.115*($side eq "left" ? 1 : -1)}] [expr {$y-0.145}] $x [expr {$y+0.145}]
+        return
+    }
+    lassign [lindex $::cell($cell,stripes) $stripe] x1 y1 x2 y2
+    lassign $::cell($cell,bounds) bx1 by1 bx2 by2
+    lassign $::at($cell) x y
+    if {$side eq "top"} { set y2 [expr {$by2 - 0.085}] } else { set y1 [expr {$by1 + 0.085}] }
+    paint_box locali [expr {$x+$x1}] [expr {$y+$y1}] [expr {$x+$x2}] [expr {$y+$y2}]
+}
+
+# Tie a stripe in metal 1 to a ring tap on the left or right bar, which leaves a via1 on the bar
+proc stripe_to_tap {cell stripe side} {
+    set x [stripe_x $cell $stripe]
+    set y [track_y $cell 0]
+    lassign [ring_tap $cell $side $y] px py
+    paint_box metal1 $x [expr {$y-0.115}] $px [expr {$y+0.115}]
+}
+
+# A single-finger dummy with its gate and both stripes on its guard ring
+proc tie_dummy {cell} {
+    tie_gate $cell top 0 0
+    stripe_to_tap $cell 0 left
+    stripe_to_tap $cell 1 right
+}
+
+# Stripe down or up to an m2 track in metal 3
+proc stripe_drop {cell stripe track} {
+    set x [stripe_x $cell $stripe]
+    set y [track_y $cell 0]
+    via1 $x $y
+    spine $x [list $y $track]
+    return $x
+}
+
 # Join two neighbouring guard rings by local interconnect across the gap, at height y
 proc bridge {left right y} {
     paint_box locali [expr {[ring_edge $left right] - 0.17}] [expr {$y-0.15}] [expr {[ring_edge $right left] + 0.17}] [expr {$y+0.15}]
@@ -455,4 +560,23 @@ proc mag_labels {file} {
     }
     close $handle
     return $found
+}
+
+# PORTS
+# A port leaves on a metal 3 stub 0.4 um wide, from a via at x y straight out to the edge on one
+# side, with its label at the outer end. The via is drawn here when one is named. The stub starts
+# 0.2 um behind x y and is labelled 0.1 um inside the edge, or, when flush, starts at x y and is
+# labelled against the edge.
+proc port_stub {name x y side edge {via {}} {flush 0}} {
+    if {$via ne ""} { $via $x $y }
+    set out [expr {$side eq "right" || $side eq "top" ? 1 : -1}]
+    set back [expr {$flush ? 0 : 0.2}]
+    set inset [expr {$flush ? 0.05 : 0.1}]
+    if {$side eq "left" || $side eq "right"} {
+        paint_box metal3 [expr {$x-$back*$out}] [expr {$y-0.2}] $edge [expr {$y+0.2}]
+        label_at $name metal3 [expr {$edge-$inset*$out}] $y
+    } else {
+        paint_box metal3 [expr {$x-0.2}] [expr {$y-$back*$out}] [expr {$x+0.2}] $edge
+        label_at $name metal3 $x [expr {$edge-$inset*$out}]
+    }
 }

@@ -21,53 +21,6 @@ set sizes {
     c_vbp        {w 22    l 22}
 }
 
-# HELPERS
-# A MIM cell has no guard ring, so its bounds are those of its bottom plate
-proc capacitor {cell group} {
-    make_device $cell sky130_fd_pr__cap_mim_m3_1 [list w [size $group w] l [size $group l]]
-    set ::cell($cell,bounds) [bounds [mag_rects $cell.mag metal3]]
-    set ::cell($cell,plate) [bounds [mag_rects $cell.mag mimcap]]
-}
-
-# Place a cell by the top left corner of its bounds
-proc place_corner {cell x y} {
-    lassign $::cell($cell,bounds) x1 y1 x2 y2
-    place $cell [expr {$x - $x1}] [expr {$y - $y2}]
-}
-
-proc left_of {cell neighbour {gap -0.17}} {
-    place $cell [expr {[ring_edge $neighbour left] - $gap - [half_width $cell]}] [centre_y $neighbour]
-}
-
-# Top plate of a placed MIM cell, as x1 y1 x2 y2
-proc plate {cell} {
-    lassign $::cell($cell,plate) x1 y1 x2 y2
-    lassign $::at($cell) x y
-    return [list [expr {$x+$x1}] [expr {$y+$y1}] [expr {$x+$x2}] [expr {$y+$y2}]]
-}
-
-proc plate_x {cell} {
-    lassign [plate $cell] x1 y1 x2 y2
-    return [expr {($x1+$x2)/2.0}]
-}
-
-# Tie a source stripe to the guard ring bar beside it in metal 1, with an mcon on the bar
-proc source_tie {cell stripe side} {
-    set x [stripe_x $cell $stripe]
-    set y [track_y $cell 0]
-    if {$side eq "left"} { set bar [expr {[ring_edge $cell left] + 0.085}] } else { set bar [expr {[ring_edge $cell right] - 0.085}] }
-    square mcon $bar $y 0.085
-    paint_box metal1 [expr {$bar - 0.115*($side eq "left" ? 1 : -1)}] [expr {$y-0.145}] $x [expr {$y+0.145}]
-}
-
-# m3 stub 0.4 um wide from a via2 on the port's net straight out to the cell edge, labelled at its outer end
-proc port_stub {name x y edge} {
-    via2 $x $y
-    set inward [expr {$edge > $y ? -1 : 1}]
-    paint_box metal3 [expr {$x-0.2}] [expr {$y+0.2*$inward}] [expr {$x+0.2}] $edge
-    label_at $name metal3 $x [expr {$edge+0.1*$inward}]
-}
-
 # DEVICES
 set nfet sky130_fd_pr__nfet_01v8
 set pfet sky130_fd_pr__pfet_01v8
@@ -90,9 +43,9 @@ mos bias_n5 $nfet vbnc_diode 1 {glc 0}
 resistor bias_tie tie
 resistor bias_r2 r_lower
 resistor bias_r1 r_upper {glc 0}
-foreach unit {1 2 3} { capacitor bias_vcm$unit c_vcm }
-foreach unit {1 2} { capacitor bias_senseref$unit c_senseref }
-capacitor bias_vbp c_vbp
+foreach unit {1 2 3} { mim bias_vcm$unit [list w [size c_vcm w] l [size c_vcm l]] }
+foreach unit {1 2} { mim bias_senseref$unit [list w [size c_senseref w] l [size c_senseref l]] }
+mim bias_vbp [list w [size c_vbp w] l [size c_vbp l]]
 
 # PLACEMENT
 load kadlim_bias
@@ -156,9 +109,9 @@ label_at vss metal2 [expr {$left_edge + 1.0}] $vss_rail
 
 # GUARD RINGS
 # Sources sit on their own ring. The NMOS rows and the tie share the ring of the vbo diode.
-foreach device [concat $pmos_row $nmos_row] { source_tie $device 0 left }
-source_tie bias_p3 0 left
-source_tie bias_n5 0 left
+foreach device [concat $pmos_row $nmos_row] { stripe_to_ring $device 0 left }
+stripe_to_ring bias_p3 0 left
+stripe_to_ring bias_n5 0 left
 bridge_down bias_n2a bias_n9 [centre_x bias_n2a]
 bridge bias_tie bias_n9 [centre_y bias_n9]
 foreach {side position} [list top [expr {[ring_edge bias_p6 left] + 0.9}] left [centre_y bias_p6]] {
@@ -319,15 +272,15 @@ via2 $x_vdd $vdd_rail
 # Each stub starts on the port's own via2 nearest the top. The via2 pads on the vdd rail set the top edge.
 set top_edge [expr {$vdd_rail + 0.185}]
 lassign [snake_end bias_r2 last] x y
-port_stub senseref $x_tap $y $top_edge
+port_stub senseref $x_tap $y top $top_edge via2
 lassign [end_xy bias_tie 0] x y
-port_stub iref $x $y $top_edge
-port_stub vbn [expr {$x + 2.1}] $vbn_y $top_edge
-port_stub vcm [gate_x bias_n8 top 0] $vcm_track $top_edge
-port_stub vbo [stripe_x bias_p6 1] [track_y bias_p6 -0.4] $top_edge
-port_stub vbp [stripe_x bias_n4a 1] $vbp_y $top_edge
-port_stub vbpc [expr {[ring_edge bias_p4 right] + 1.0}] $vbpc_y $top_edge
-port_stub vbnc [expr {[ring_edge bias_p4 right] + 3.0}] $vbnc_track $top_edge
+port_stub iref $x $y top $top_edge via2
+port_stub vbn [expr {$x + 2.1}] $vbn_y top $top_edge via2
+port_stub vcm [gate_x bias_n8 top 0] $vcm_track top $top_edge via2
+port_stub vbo [stripe_x bias_p6 1] [track_y bias_p6 -0.4] top $top_edge via2
+port_stub vbp [stripe_x bias_n4a 1] $vbp_y top $top_edge via2
+port_stub vbpc [expr {[ring_edge bias_p4 right] + 1.0}] $vbpc_y top $top_edge via2
+port_stub vbnc [expr {[ring_edge bias_p4 right] + 3.0}] $vbnc_track top $top_edge via2
 
 # OUTPUT
 load kadlim_bias

@@ -15,52 +15,10 @@ set sizes {
 }
 
 # HELPERS
-proc stack3 {x y} {
-    via1 $x $y
-    via2 $x $y
-}
-
-# Place a cell with the bottom of its guard ring at y
-proc place_on {cell x y} {
-    place $cell $x [expr {$y - [lindex $::cell($cell,bounds) 1]}]
-}
-
-# Tie a source stripe to its own guard ring in local interconnect, through the bar on one side
-proc stripe_to_ring {cell stripe side} {
-    lassign [lindex $::cell($cell,stripes) $stripe] x1 y1 x2 y2
-    lassign $::cell($cell,bounds) bx1 by1 bx2 by2
-    lassign $::at($cell) x y
-    if {$side eq "top"} { set y2 [expr {$by2 - 0.085}] } else { set y1 [expr {$by1 + 0.085}] }
-    paint_box locali [expr {$x+$x1}] [expr {$y+$y1}] [expr {$x+$x2}] [expr {$y+$y2}]
-}
-
-# Drop from a point on metal 2 to a metal 2 track in metal 3
-proc drop {x y track} {
-    via2 $x $y
-    m3v $x $y $track
-    via2 $x $track
-}
-
-# Stripe down to a track in metal 3
-proc stripe_drop {cell stripe track} {
-    set x [stripe_x $cell $stripe]
-    set y [track_y $cell 0]
-    via1 $x $y
-    drop $x $y $track
-    return $x
-}
-
 # Guard ring tied to the vss rail from its bottom bar
 proc ring_drop {cell x} {
     lassign [ring_tap $cell bottom $x] x y
-    drop $x $y $::vss_rail
-}
-
-# Metal 3 stub, 0.4 um wide, from a via at x y straight down to the lower edge, with the port
-# label at its outer end
-proc port_stub {name x y edge} {
-    paint_box metal3 [expr {$x-0.2}] $edge [expr {$x+0.2}] [expr {$y+0.2}]
-    label_at $name metal3 $x [expr {$edge+0.1}]
+    spine $x [list $y $::vss_rail]
 }
 
 # DEVICES
@@ -78,7 +36,7 @@ mos ocl_sink_r $nfet sink [size sink nf] {grc 0}
 mos ocl_sink_n $nfet sink [size sink nf]
 resistor ocl_res_degen r_degen
 foreach device {ocl_res_p ocl_res_r ocl_res_n} { resistor $device r_sink }
-make_device ocl_integrator sky130_fd_pr__cap_mim_m3_1 [list w [size integrator w] l [size integrator l] \
+mim ocl_integrator [list w [size integrator w] l [size integrator l] \
     nx [size integrator columns] ny [size integrator rows]]
 
 # The array's plates leave it on metal 4 at its lower edge: a top plate bar in each column and the
@@ -242,10 +200,10 @@ foreach device {ocl_sink_p ocl_sink_r ocl_sink_n} drain_net {sourcep retgate sou
     set y_drain [strap $device $drains -0.5]
     set y_source [strap $device $sources 0.5]
     set x [stripe_x $device 3]
-    drop $x $y_drain $track($drain_net)
+    spine $x [list $y_drain $track($drain_net)]
     lappend ${drain_net}_x $x
     set x [stripe_x $device 4]
-    drop $x $y_source $track($source_net)
+    spine $x [list $y_source $track($source_net)]
     lappend ${source_net}_x $x
 }
 set fingers {0 1 2 3 4 5 6 7}
@@ -264,9 +222,9 @@ foreach device {ocl_res_degen ocl_res_p ocl_res_r ocl_res_n} first {sourcep sink
         if {$::cell($device,end_metal) == 0} { square mcon $x $y 0.085 }
         via1 $x $y
         if {$net eq "vss"} {
-            drop $x $y $vss_rail
+            spine $x [list $y $vss_rail]
         } else {
-            drop $x $y $track($net)
+            spine $x [list $y $track($net)]
             lappend ${net}_x $x
         }
     }
@@ -285,19 +243,17 @@ foreach name $names {
 set bottom_edge [expr {$vss_rail - 0.185}]
 paint_box metal2 [expr {$left_edge - 0.16}] $bottom_edge [expr {$right_edge + 0.16}] $vss_rail
 foreach stripe {2 6} name {foldp foldn} {
-    port_stub $name [stripe_x ocl_return $stripe] [track_y ocl_return 0] $bottom_edge
+    port_stub $name [stripe_x ocl_return $stripe] [track_y ocl_return 0] bottom $bottom_edge
 }
-port_stub vcm $x_vcm $vcm_bar $bottom_edge
+port_stub vcm $x_vcm $vcm_bar bottom $bottom_edge
 
 # vbn over the ring bar that sink_r and sink_n share
 set x [expr {[ring_edge ocl_sink_r right] - 0.085}]
-via2 $x $vbn_bar
-port_stub vbn $x $vbn_bar $bottom_edge
+port_stub vbn $x $vbn_bar bottom $bottom_edge via2
 
 # ctrl beyond the end of the row, far from the folding nodes
 set x [expr {[ring_edge ocl_res_n right] + 2.0}]
-via3 $x $ctrl_bus
-port_stub ctrl $x $ctrl_bus $bottom_edge
+port_stub ctrl $x $ctrl_bus bottom $bottom_edge via3
 
 # OUTPUT
 load kadlim_ocl

@@ -1,62 +1,6 @@
 source [file join [file dirname [info script]] common.tcl]
 set top kadlim_ota
 
-# HELPERS
-# A MIM cell has no guard ring, so its bounds are those of its bottom plate
-proc mim {cell params} {
-    make_device $cell sky130_fd_pr__cap_mim_m3_1 $params
-    set ::cell($cell,bounds) [bounds [mag_rects $cell.mag metal3]]
-    set ::cell($cell,plate) [bounds [mag_rects $cell.mag mimcapcontact]]
-}
-
-# Top plate of a placed MIM cell, as x1 y1 x2 y2
-proc plate {cell} {
-    lassign $::cell($cell,plate) x1 y1 x2 y2
-    lassign $::at($cell) x y
-    return [list [expr {$x+$x1}] [expr {$y+$y1}] [expr {$x+$x2}] [expr {$y+$y2}]]
-}
-
-# Bottom plate of a placed MIM cell at height y, by a via2 under the generator's via3 column,
-# where the plate's metal 3 reaches furthest past the MIM; m3 may not come near the plate
-proc plate_via {cell y} {
-    lassign $::cell($cell,bounds) x1 y1 x2 y2
-    set x [expr {[centre_x $cell] + $x2 - 0.28}]
-    via2 $x $y
-    return $x
-}
-
-# Middle of a single-finger device's diffusion contacts
-proc row_y {cell} { return [track_y $cell 0] }
-
-# Place a cell on top of its neighbour, sharing the neighbour's top ring bar
-proc above {cell neighbour x {gap -0.17}} {
-    place $cell $x [expr {[ring_edge $neighbour top] + $gap + [half_height $cell]}]
-}
-
-# Tie a stripe to the guard ring beside it in metal 1
-proc stripe_to_side {cell index side} {
-    set x [stripe_x $cell $index]
-    set y [track_y $cell 0]
-    lassign [ring_tap $cell $side $y] px py
-    paint_box metal1 $x [expr {$y-0.115}] $px [expr {$y+0.115}]
-}
-
-# A dummy has its gate and both stripes on the guard ring
-proc dummy {cell} {
-    tie_gate $cell top 0 0
-    stripe_to_side $cell 0 left
-    stripe_to_side $cell 1 right
-}
-
-# Port stub: a via 2 at x y, then 0.4 um of metal 3 straight out to the cell edge at edge_x,
-# labelled at its outer end
-proc port_stub {name x y edge_x} {
-    via2 $x $y
-    paint_box metal3 $x [expr {$y-0.2}] $edge_x [expr {$y+0.2}]
-    set inset [expr {$edge_x < $x ? 0.05 : -0.05}]
-    label_at $name metal3 [expr {$edge_x + $inset}] $y
-}
-
 # DEVICE SIZES
 # Widths and lengths as in spice/kadlim_ota.spice, one finger a device
 set sizes {
@@ -103,11 +47,11 @@ resistor ota_rn r_low {glc 0}
 
 # CAPACITORS
 # The 40 x 40 um top mirror capacitor is two 28.23 um units (the generator stops at 30 um);
-# area and perimeter give the same 3.23 pF.
-mim ota_cp {w 3 l 3}
-mim ota_cn {w 3 l 3}
-mim ota_cmt {w 28.23 l 28.23 ny 2}
-mim ota_cmb {w 30 l 30}
+# area and perimeter give the same 3.23 pF. The top plates are taken from their contacts.
+mim ota_cp {w 3 l 3} mimcapcontact
+mim ota_cn {w 3 l 3} mimcapcontact
+mim ota_cmt {w 28.23 l 28.23 ny 2} mimcapcontact
+mim ota_cmb {w 30 l 30} mimcapcontact
 
 # PLACEMENT
 # Column A holds the transistors, with the mirror column over the input pair and the tail.
@@ -176,7 +120,7 @@ label_at vdd metal2 [expr {$left_edge + 0.5}] $vdd_rail
 label_at vss metal2 [expr {$left_edge + 0.5}] $vss_rail
 
 # MIRROR COLUMN
-foreach device {ota_md1 ota_md2 ota_md3} { dummy $device }
+foreach device {ota_md1 ota_md2 ota_md3} { tie_dummy $device }
 set gate_rows {ota_m4c ota_m3c ota_m3b ota_m4b ota_m4a ota_m3a}
 
 # vdd ends of both stacks, with the top dummy, straight up to the rail
@@ -203,7 +147,7 @@ foreach device $gate_rows {
 }
 
 # PAIR COLUMN
-foreach device {ota_pd1 ota_pd2} { dummy $device }
+foreach device {ota_pd1 ota_pd2} { tie_dummy $device }
 foreach device {ota_p2a ota_p1a ota_p1b ota_p2b} {
     via1 $x_left [row_y $device]
     via1 $x_right [row_y $device]
@@ -226,7 +170,7 @@ m2h $lown_bar $x_lown $track_4
 via2 $track_4 $lown_bar
 
 # TAIL
-stripe_to_side ota_tail 0 left
+stripe_to_tap ota_tail 0 left
 via1 $x_right [row_y ota_tail]
 spine $x_right [list [row_y ota_p1b] [row_y ota_p2b] [row_y ota_tail]]
 set vbo_y [gates ota_tail 0 bottom]
@@ -268,7 +212,7 @@ m2v $x $vdd_fol $y
 set mgate [strap_at ota_fol 1 [track_y ota_fol -1.0] {} [stripe_x ota_fsink 0]]
 stripe_via ota_fsink [stripe_x ota_fsink 0] $mgate
 spine $x_gate [concat $mgate_ys [list $mgate]]
-stripe_to_side ota_fsink 1 right
+stripe_to_tap ota_fsink 1 right
 set vbn_y [gates ota_fsink 0 bottom]
 
 # MIRROR NODE
@@ -327,15 +271,15 @@ foreach {device y x} [list ota_cp $lowp_cap $track_3 ota_cn $lown_cap $track_4] 
 # The resistors' ring reaches vss on the plate of the capacitor under it
 foreach device {ota_cp ota_cn ota_cmb} {
     set y [expr {[ring_edge $device bottom] + 0.6}]
-    set x [plate_via $device $y]
+    set x [bottom_plate_via $device $y]
     m2v $x $vss_rail $y
 }
 set y [expr {[ring_edge ota_cmb top] - 0.6}]
-set x [plate_via ota_cmb $y]
+set x [bottom_plate_via ota_cmb $y]
 lassign [ring_tap ota_rn bottom $x] px py
 m2v $x $y $py
 set y [expr {[ring_edge ota_cmt top] - 0.6}]
-set x [plate_via ota_cmt $y]
+set x [bottom_plate_via ota_cmt $y]
 m2v $x $y $vdd_rail
 
 # PORTS
@@ -347,19 +291,17 @@ set stack_x 0.2
 
 lassign [lindex [pads ota_tail bottom] 0] x1
 set x [expr {[centre_x ota_tail] + $x1 + 0.5}]
-via1 $x $vbo_y
-port_stub vbo $x $vbo_y $edge
+port_stub vbo $x $vbo_y left $edge stack3 1
 
 lassign [lindex [pads ota_fsink bottom] 0] x1
 set x [expr {[centre_x ota_fsink] + $x1 + 0.4}]
-via1 $x $vbn_y
-port_stub vbn $x $vbn_y $edge
+port_stub vbn $x $vbn_y left $edge stack3 1
 
 set vcm_run [expr {($vcm_top + $vcm_bottom)/2.0}]
 set vcm_y [expr {$vbn_y + 2.0}]
 m2h $vcm_run [gate_x ota_cas1 bottom 0] $stack_x
 m2v $stack_x $vcm_run $vcm_y
-port_stub vcm $stack_x $vcm_y $edge
+port_stub vcm $stack_x $vcm_y left $edge via2 1
 
 # ctrl's stub passes 0.31 um under the x_left spine. senp and senn cross the bottom dummy row,
 # which is all on vdd, and run 0.2 um above their stubs to clear lown's run and the resistor ends.
@@ -368,7 +310,7 @@ set senn_y [expr {$ctrl_y - 2.0}]
 set senp_y [expr {$ctrl_y - 4.0}]
 via2 $track_2 $ctrl_y
 m2h $ctrl_y $track_2 $stack_x
-port_stub ctrl $stack_x $ctrl_y $edge
+port_stub ctrl $stack_x $ctrl_y left $edge via2 1
 
 foreach {name contact y} [list senp [snake_end ota_rp first] $senp_y senn [snake_end ota_rn last] $senn_y] {
     lassign $contact x contact_y
@@ -376,7 +318,7 @@ foreach {name contact y} [list senp [snake_end ota_rp first] $senp_y senn [snake
     m2v $x $contact_y $run
     m2h $run $x $stack_x
     m2v $stack_x $run $y
-    port_stub $name $stack_x $y $edge
+    port_stub $name $stack_x $y left $edge via2 1
 }
 
 # OUTPUT

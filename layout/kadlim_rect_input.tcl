@@ -1,16 +1,6 @@
 source [file join [file dirname [info script]] common.tcl]
 set top kadlim_rect_input
 
-# HELPERS
-# Port stub: a via 2 at x y, then 0.4 um of metal 3 straight out to the cell edge at edge_x,
-# labelled at its outer end
-proc port_stub {name x y edge_x} {
-    via2 $x $y
-    paint_box metal3 $x [expr {$y-0.2}] $edge_x [expr {$y+0.2}]
-    set inset [expr {$edge_x < $x ? 0.05 : -0.05}]
-    label_at $name metal3 [expr {$edge_x + $inset}] $y
-}
-
 # DEVICE SIZES
 # Widths and lengths as in spice/kadlim_rect_input.spice; every finger keeps the netlist's width
 set sizes {
@@ -93,13 +83,13 @@ m2v $left_edge $y $vss_rail
 # inp steps right of isum's spine on metal 2 before it turns up to its stack.
 set edge [expr {$right_edge + 0.16}]
 
-port_stub isum [stripe_x rin_pair 2] $isum $edge
+port_stub isum [stripe_x rin_pair 2] $isum right $edge via2 1
 
 set x [expr {[stripe_x rin_pair 2] + 0.7}]
 set y [expr {$isum + 2.0}]
 m2h $inp_bar [gate_x rin_pair top 0] $x
 m2v $x $inp_bar $y
-port_stub inp $x $y $edge
+port_stub inp $x $y right $edge via2 1
 
 foreach {name x from step} [list \
         inn [gate_x rin_pair bottom 1] $inn_bar 1 \
@@ -108,7 +98,7 @@ foreach {name x from step} [list \
         vbnc [gate_x rin_cas bottom 0] $vbnc_bar 4] {
     set y [expr {$isum - 2.0*$step}]
     m2v $x $from $y
-    port_stub $name $x $y $edge
+    port_stub $name $x $y right $edge via2 1
 }
 
 # OUTPUT

@@ -14,29 +14,6 @@ set sizes {
     filter   {w 25   l 25}
 }
 
-# HELPERS
-# A MIM cell has no guard ring, so its bounds are those of its bottom plate
-proc capacitor {cell group} {
-    make_device $cell sky130_fd_pr__cap_mim_m3_1 [list w [size $group w] l [size $group l]]
-    set ::cell($cell,bounds) [bounds [mag_rects $cell.mag metal3]]
-    set ::cell($cell,plate) [bounds [mag_rects $cell.mag mimcap]]
-}
-
-# Top plate of a placed MIM cell, as x1 y1 x2 y2
-proc plate {cell} {
-    lassign $::cell($cell,plate) x1 y1 x2 y2
-    lassign $::at($cell) x y
-    return [list [expr {$x+$x1}] [expr {$y+$y1}] [expr {$x+$x2}] [expr {$y+$y2}]]
-}
-
-# m3 stub 0.4 um wide from a via2 on the port's net straight out to the cell edge, labelled at its outer end
-proc port_stub {name x y edge} {
-    via2 $x $y
-    set inward [expr {$edge > $y ? -1 : 1}]
-    paint_box metal3 [expr {$x-0.2}] [expr {$y+0.2*$inward}] [expr {$x+0.2}] $edge
-    label_at $name metal3 $x [expr {$edge+0.1*$inward}]
-}
-
 # DEVICES
 set nfet sky130_fd_pr__nfet_01v8
 set lvt sky130_fd_pr__pfet_01v8_lvt
@@ -51,7 +28,7 @@ foreach leg {1 2 3 4} {
     if {$leg == 1} { set extra {} } else { set extra {glc 0} }
     resistor rssi_load$leg load $extra
 }
-capacitor rssi_filter filter
+mim rssi_filter [list w [size filter w] l [size filter l]]
 
 # PLACEMENT
 load kadlim_rssi
@@ -193,15 +170,15 @@ spine $x [list $vss_f $vss_rail]
 # The via2 pads on the supply rails set the top and bottom edges
 set top_edge [expr {$vdd_rail + 0.185}]
 set bottom_edge [expr {$vss_rail - 0.185}]
-port_stub isum [stripe_x rssi_diode 5] $isum_bar $top_edge
+port_stub isum [stripe_x rssi_diode 5] $isum_bar top $top_edge via2
 
 # vbnc and vbn rise over the follower, left of its drain spine
 set x [expr {[gate_x rssi_cascode top 0] + 0.355}]
-port_stub vbnc $x $vbnc_bar $top_edge
-port_stub vbn [expr {$x + 2.0}] $vbn_bar $top_edge
+port_stub vbnc $x $vbnc_bar top $top_edge via2
+port_stub vbn [expr {$x + 2.0}] $vbn_bar top $top_edge via2
 
 # rssi runs down over the follower ring, clear of the drain spine
-port_stub rssi [expr {[ring_edge rssi_follower right] - 0.045}] $rssi_y $bottom_edge
+port_stub rssi [expr {[ring_edge rssi_follower right] - 0.045}] $rssi_y bottom $bottom_edge via2
 
 # OUTPUT
 load kadlim_rssi

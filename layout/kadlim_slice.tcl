@@ -12,39 +12,6 @@ set sizes {
     pullup   {w 2    l 0.15 nf 1}
 }
 
-# HELPERS
-# Stacked vias from a diffusion stripe up to metal 3 or metal 4
-proc stack3 {x y} {
-    via1 $x $y
-    via2 $x $y
-}
-
-proc stack4 {x y} {
-    stack3 $x $y
-    via3 $x $y
-}
-
-# Tie a source stripe to its own guard ring in local interconnect, through the bar on one side
-proc stripe_to_ring {cell stripe side} {
-    lassign [lindex $::cell($cell,stripes) $stripe] x1 y1 x2 y2
-    lassign $::cell($cell,bounds) bx1 by1 bx2 by2
-    lassign $::at($cell) x y
-    if {$side eq "top"} { set y2 [expr {$by2 - 0.085}] } else { set y1 [expr {$by1 + 0.085}] }
-    paint_box locali [expr {$x+$x1}] [expr {$y+$y1}] [expr {$x+$x2}] [expr {$y+$y2}]
-}
-
-# Metal 3 stub, 0.4 um wide, from a via at x y straight out to the left or right edge, with the
-# port label at its outer end
-proc port_stub {name x y side edge} {
-    if {$side eq "left"} {
-        paint_box metal3 $edge [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
-        label_at $name metal3 [expr {$edge+0.1}] $y
-    } else {
-        paint_box metal3 [expr {$x-0.2}] [expr {$y-0.2}] $edge [expr {$y+0.2}]
-        label_at $name metal3 [expr {$edge-0.1}] $y
-    }
-}
-
 # DEVICES
 # The p side sits left of the shared tail and the n side right, as its mirror image. Pair stripes
 # run A S B S A, with the decision node on the middle drain.
@@ -233,30 +200,25 @@ via3 $x $outn_bar
 m4v $x $outn_bar $y_run
 m4h $y_run $x $x_port
 m4v $x_port $y_run $y_outn
-via3 $x_port $y_outn
-port_stub outn $x_port $y_outn left $left_bound
+port_stub outn $x_port $y_outn left $left_bound via3
 
 # vbn leaves from the tail's lower gate contact, clear of the tail's ring tap
 set y_vbn [expr {$y_outp + 4.0}]
 set y_run [expr {$y_outp - 0.9}]
 set x [expr {[centre_x slice_tail] - 1.8}]
 set y [gate_y slice_tail bottom]
-via1 $x $y
-via2 $x $y
-via3 $x $y
+stack4 $x $y
 m4v $x $y $y_run
 m4h $y_run $x $x_bias
 m4v $x_bias $y_run $y_vbn
-via3 $x_bias $y_vbn
-port_stub vbn $x_bias $y_vbn left $left_bound
+port_stub vbn $x_bias $y_vbn left $left_bound via3
 
 # dinp crosses the cell above every trunk, from a via over the p pull-up's drain
 set x [stripe_x slice_p_pullup 0]
 set y_up [track_y slice_p_pullup 0]
 set y_dinp [expr {$y_up + 0.73}]
 m2v $x $y_up $y_dinp
-via2 $x $y_dinp
-port_stub dinp $x $y_dinp right $right_bound
+port_stub dinp $x $y_dinp right $right_bound via2
 port_stub dinn [expr {[centre_x slice_n_pulldown] + 1.0}] [track_y slice_n_pulldown 0] right $right_bound
 
 # OUTPUT

@@ -14,7 +14,7 @@ box values 0 0 0 0
 
 # INSTANCES
 # orientation n keeps the cell as drawn, v turns it upside down and h mirrors it left to right
-proc instance {name cell x y {orientation n}} {
+proc place_cell {name cell x y {orientation n}} {
     load $::top
     if {$orientation eq "n"} {
         getcell $cell child 0 0 parent [um $x] [um $y]
@@ -44,7 +44,7 @@ proc terminal {name pin} {
 # ROUTING
 # Between cells, metal 3 runs vertically and metal 4 horizontally, so two nets cross only on
 # different layers. Metal 5 carries the supplies and the lines shared along the row.
-proc drop {x y1 y2} {
+proc riser {x y1 y2} {
     m3v $x $y1 $y2
     via3 $x $y1
     via3 $x $y2
@@ -71,7 +71,7 @@ proc stub_out {name pin dx dy} {
 
 # metal 3 column from y1 to y2 at x, onto metal 5 at y2
 proc to_track {x y1 y2} {
-    drop $x $y1 $y2
+    riser $x $y1 $y2
     via4 $x $y2
 }
 
@@ -103,7 +103,7 @@ set access {
 proc pin {stage name} { return [at $stage {*}[dict get $::access $name]] }
 
 for {set k 1} {$k <= 7} {incr k} {
-    instance xs$k kadlim_stage [expr {($k - 1)*$stage_pitch}] 0
+    place_cell xs$k kadlim_stage [expr {($k - 1)*$stage_pitch}] 0
 }
 set row_left $stage_left
 set row_right [expr {6*$stage_pitch + $stage_right}]
@@ -189,13 +189,13 @@ for {set k 1} {$k < 7} {incr k} {
     lassign [pin $n inn] x y
     m4v $g1 [expr {$oy - 18.0}] $y
     lassign [pin $n inp] x y
-    drop $g2 [expr {$oy - 19.6}] $y
+    riser $g2 [expr {$oy - 19.6}] $y
 }
 
 # INPUT RECTIFIER
 # Beside stage 1, its pins on its right edge. Each pin turns onto metal 4 and runs right to a
 # column of its own, which climbs or falls to its line: the two inputs, or a track.
-instance xrect0 kadlim_rect_input -31.055 -8.0
+place_cell xrect0 kadlim_rect_input -31.055 -8.0
 set columns {vbnc -24.0 vbn -23.0 vref -22.0 isum -21.0 inn -20.0 inp -19.0}
 proc column {net} { return [dict get $::columns $net] }
 foreach net {vbnc vbn vref isum inn inp} {
@@ -221,8 +221,8 @@ via3 [column inn] $y_inn
 # The slice sits at the level of stage 7's outputs, and the offset-loop OTA right after it, so
 # the sense lines are short. They fall beside the slice and pass under it.
 set r $row_right
-instance xslice kadlim_slice [expr {$r + 6.0 + 13.26}] -18.2
-instance xota kadlim_ota [expr {$r + 43.8 + 11.76}] -49.1
+place_cell xslice kadlim_slice [expr {$r + 6.0 + 13.26}] -18.2
+place_cell xota kadlim_ota [expr {$r + 43.8 + 11.76}] -49.1
 set ctrl_x [expr {$r + 40.0}]
 set vdd_x [expr {$r + 41.2}]
 set vbo_x [expr {$r + 42.4}]
@@ -239,10 +239,10 @@ m4h $y $outn_x $x
 
 # and on to the OTA, under the slice
 lassign [stub_out xota senp -0.5 0] x y
-drop $outp_x -19.6 $y
+riser $outp_x -19.6 $y
 m4h $y $outp_x $x
 lassign [stub_out xota senn -0.5 0] x y
-drop $outn_x $y [lindex [terminal xslice outn] 1]
+riser $outn_x $y [lindex [terminal xslice outn] 1]
 m4h $y $outn_x $x
 
 # slice bias and supplies
@@ -278,9 +278,9 @@ set vbo_bottom $y
 # The integrator is turned upside down, so its pins face the row. Bias and RSSI have theirs
 # on their top edges.
 set block_top -53.0
-instance xocl kadlim_ocl -44.34 [expr {$block_top - 5.185}] v
-instance xbias kadlim_bias 187.36 [expr {$block_top - 46.865}]
-instance xrssi kadlim_rssi 294.555 [expr {$block_top - 5.45}]
+place_cell xocl kadlim_ocl -44.34 [expr {$block_top - 5.185}] v
+place_cell xbias kadlim_bias 187.36 [expr {$block_top - 46.865}]
+place_cell xrssi kadlim_rssi 294.555 [expr {$block_top - 5.45}]
 
 # CHANNEL
 # Metal 4 lines under the row, one a net; ctrl runs between two vss shields
@@ -312,15 +312,15 @@ set drops {vbp -46.0 vbpc -44.9 senseref -43.8 vcm -42.7 isum -41.6 vbnc -40.5 v
 dict for {net x} $drops {
     set far [tcl::mathfunc::max {*}[lmap key [array names reach *,$net] {set reach($key)}]]
     m4h [line $net] $x $far
-    drop $x [track $net] [line $net]
+    riser $x [track $net] [line $net]
     via4 $x [track $net]
 }
 m4h [line vcm] $left_edge [dict get $drops vcm]
 m4h [line iref] $reach(xbias,iref) $left_edge
 m4h [line vbo] $reach(xbias,vbo) $vbo_x
-drop $vbo_x $vbo_bottom [line vbo]
+riser $vbo_x $vbo_bottom [line vbo]
 m4h [line ctrl] $reach(xocl,ctrl) $ctrl_x
-drop $ctrl_x $ctrl_top [line ctrl]
+riser $ctrl_x $ctrl_top [line ctrl]
 
 # shields, tied to the integrator's vss rail at their left end
 set shield_x [expr {$reach(xocl,ctrl) - 2.0}]
@@ -400,7 +400,7 @@ foreach {cell edge} {xbias -1.16 xrssi 39.955} {
     }
     m5h [lindex [terminal $cell vss] 1] $outside $vss_strap
 }
-drop $vdd_x $block_rail [track vdd]
+riser $vdd_x $block_rail [track vdd]
 via4 $vdd_x $block_rail
 via4 $vdd_x [track vdd]
 
@@ -412,7 +412,7 @@ foreach dx {20.0 100.0 200.0} {
     stack $px $y
     via4 $px $y
 }
-drop -47.0 $y [track vss]
+riser -47.0 $y [track vss]
 via4 -47.0 $y
 via4 -47.0 [track vss]
 lassign [terminal xocl vdd] x y
@@ -449,11 +449,11 @@ foreach {pin column y} {dinp 34.7 8.0 dinn 35.8 9.0} {
     set x [expr {$r + $column}]
     lassign [terminal xslice $pin] px py
     m3h $py $px $x
-    drop $x $py $y
+    riser $x $py $y
     m4h $y $x $right_edge
     pin_label $pin metal4 [expr {$right_edge - 0.1}] $y
 }
-drop [expr {$r + 33.6}] $slice_rail 10.0
+riser [expr {$r + 33.6}] $slice_rail 10.0
 m4h 10.0 [expr {$r + 33.6}] $right_edge
 pin_label vlogic metal4 [expr {$right_edge - 0.1}] 10.0
 
