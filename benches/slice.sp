@@ -28,7 +28,7 @@ let common = v(vcm)
 let current = -i(vlogic)*1e6
 echo "input_cm_v = $&common"
 echo "logic_ua = $&current"
-dc vdiff -50m 50m 0.05m
+dc vdiff -50m 50m 0.2m
 let supply = v(vlogic)
 let slicep = v(dinp)
 let slicen = v(dinn)

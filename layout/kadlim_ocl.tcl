@@ -11,7 +11,7 @@ set sizes {
     return     {w 2     l 2     nf 2}
     r_degen    {w 0.35  l 149.7 legs 30}
     r_sink     {w 0.35  l 100   legs 20}
-    integrator {w 29.12 l 29.12 columns 7 rows 7}
+    integrator {w 29.12 l 29.12 columns 7 rows 6}
 }
 
 # HELPERS

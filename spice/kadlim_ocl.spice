@@ -2,8 +2,9 @@
 .subckt kadlim_ocl vdd vss ctrl foldp foldn vcm vbn
 
 * INTEGRATOR
-* 84 pF against the OTA's 100 nA tail, about 1 V/ms at ss_cold, with the loop crossing over near 40 kHz.
-* The kit's MIM cell is drawn at most 30 um a side, so the capacitor is 49 equal units of 29.12 um.
+* 72 pF against the OTA's 100 nA tail, about 1.2 V/ms at ss_cold, with the loop crossing over near 50 kHz.
+* The kit's MIM cell is drawn at most 30 um a side, so the capacitor is 42 equal units of 29.12 um.
+* 84 pF left the slowest start-up sample at ss_cold at 209 us once the OTA and the integrator were drawn.
 Xc1 ctrl vcm sky130_fd_pr__cap_mim_m3_1 w=29.12 l=29.12
 Xc2 ctrl vcm sky130_fd_pr__cap_mim_m3_1 w=29.12 l=29.12
 Xc3 ctrl vcm sky130_fd_pr__cap_mim_m3_1 w=29.12 l=29.12
@@ -46,13 +47,6 @@ Xc39 ctrl vcm sky130_fd_pr__cap_mim_m3_1 w=29.12 l=29.12
 Xc40 ctrl vcm sky130_fd_pr__cap_mim_m3_1 w=29.12 l=29.12
 Xc41 ctrl vcm sky130_fd_pr__cap_mim_m3_1 w=29.12 l=29.12
 Xc42 ctrl vcm sky130_fd_pr__cap_mim_m3_1 w=29.12 l=29.12
-Xc43 ctrl vcm sky130_fd_pr__cap_mim_m3_1 w=29.12 l=29.12
-Xc44 ctrl vcm sky130_fd_pr__cap_mim_m3_1 w=29.12 l=29.12
-Xc45 ctrl vcm sky130_fd_pr__cap_mim_m3_1 w=29.12 l=29.12
-Xc46 ctrl vcm sky130_fd_pr__cap_mim_m3_1 w=29.12 l=29.12
-Xc47 ctrl vcm sky130_fd_pr__cap_mim_m3_1 w=29.12 l=29.12
-Xc48 ctrl vcm sky130_fd_pr__cap_mim_m3_1 w=29.12 l=29.12
-Xc49 ctrl vcm sky130_fd_pr__cap_mim_m3_1 w=29.12 l=29.12
 
 * FEEDBACK PAIR
 * ctrl high pulls on foldp, which lowers the chain's outp. lvt lifts both sources about 0.1 V, so

@@ -30,23 +30,24 @@ Xrssi vdd vss isum rssi vbn vbnc kadlim_rssi
 
 * WIRE LOADS
 * Estimates for the routes between cells, set to cover the macro's flat extraction net by net
-* (doc/routes.md). Each inter-stage output carries about 7.7 fF of metal 4 and its jog; stage
-* 7's outputs also carry the sense lines under the slice to the OTA and the columns to their
-* pins, and stage 1's folding nodes the run over stage 1 to the integrator.
+* (doc/routes.md). Each inter-stage outp carries about 7.8 fF of metal 4 and its climb in the
+* gap, and each outn 6.3 fF with its shorter jog; stage 7's outputs also carry the sense lines
+* under the slice to the OTA and the columns to their pins, and stage 1's folding nodes the run
+* over stage 1 to the integrator.
 Cw1p o1p vss 8f
-Cw1n o1n vss 8f
+Cw1n o1n vss 6.6f
 Cw2p o2p vss 8f
-Cw2n o2n vss 8f
+Cw2n o2n vss 6.6f
 Cw3p o3p vss 8f
-Cw3n o3n vss 8f
+Cw3n o3n vss 6.6f
 Cw4p o4p vss 8f
-Cw4n o4n vss 8f
+Cw4n o4n vss 6.6f
 Cw5p o5p vss 8f
-Cw5n o5n vss 8f
+Cw5n o5n vss 6.6f
 Cw6p o6p vss 8f
-Cw6n o6n vss 8f
-Cw7p outp vss 18f
-Cw7n outn vss 18f
+Cw6n o6n vss 6.6f
+Cw7p outp vss 15f
+Cw7n outn vss 16f
 Cwinp inp vss 8f
 Cwinn inn vss 8f
 Cwf1p f1p vss 16f

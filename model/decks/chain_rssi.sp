@@ -22,7 +22,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 save v(rssi)
-tran 0.5n 6u 0 1n
+tran 1n 6u 0 2n
 let rssi = v(rssi)
 wrdata chain_rssi.dat rssi
 .endc

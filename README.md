@@ -3,14 +3,14 @@
 Kadlim is a limiting amplifier with a received-signal-strength indicator (RSSI) for the 4.092 MHz low-IF path of a low-power receiver, on SKY130 1.8 V devices. Seven identical folded-cascode stages turn a sub-millivolt IF into a hard-limited signal for the demodulator, eight full-wave rectifiers sum into the RSSI, and a slow offset-cancellation loop closes around the chain. Each stage has a source-degenerated diode load, so its gain is A = gm1 (1/gm4 + Rs) and the same gain needs far less input gm than a plain diode load (Design of the 96.5 uW Limiting Amplifier Using a Low-Power Technique, section II.2). The whole IP, with its reference current, draws 336 uW at 1.8 V, the demodulator interface included.
 
 ```
-            10k                                                                 inverter pair
- inp_src --/\/\--+--> [stage 1] -> [stage 2] -> ... -> [stage 7] --+--> outp/outn --> (sky130_fd_sc_hd)
- inn_src --/\/\--+       ^  |          |                   |       |
-                 |       |  | isum     | isum              | isum  |
-            [rect 0]     |  v          v                   v       |
-                 | isum  +--------- [kadlim_ocl] <-----------------+
-                 +-------------------> [kadlim_rssi] --> rssi
- iref (PTAT) --> [kadlim_bias] --> vbn vbnc vbpc vcm vbo (to every block)
+          10k                                                                            inverter pair
+ inp_src --/\/\--+--> [stage 1] -> [stage 2] -> ... -> [stage 7] --+--> [kadlim_slice] --> (sky130_fd_sc_hd)
+ inn_src --/\/\--+       ^  |          |                  |       |     on vlogic           dinp dinn
+                 |       |  | isum     | isum             | isum  |
+            [rect 0]     |  v          v                  v       v
+                 | isum  [kadlim_ocl] <====== ctrl ====== [kadlim_ota]
+                 +---------------------> [kadlim_rssi] --> rssi
+ iref (PTAT) --> [kadlim_bias] --> vbn vbnc vbpc vcm vbo senseref vbp (to every block)
 ```
 
 ## Results
