@@ -52,8 +52,8 @@ set preset = $natural
 alter vpreset dc = $natural
 
 * PRESET SEARCH
-* Three 4 us runs. The duty settles within 0.5 us of the release, so each run measures the
-* integrator drift between four-period averages from 2 us on, as the post script does. Run 2
+* Three 3 us runs. The duty settles within 0.5 us of the release, so each run measures the
+* integrator drift between four-period averages from 1 us on, as the post script does. Run 2
 * steps 2 mV towards the balance. Run 3 takes a false-position step inside a bracket once the
 * drift has changed sign, and otherwise a secant step of at most 2 mV, so that no preset can run
 * the chain into saturation, where the drift no longer answers the preset.
@@ -61,13 +61,13 @@ set bracketed = 0
 foreach pass 1 2 3
   echo "integrator_preset_$pass = $preset"
   alter @vpreset[pwl] = [ 0 $natural 2n $natural 10n $preset ]
-  tran 0.5n 4u 0 2n
+  tran 0.5n 3u 0 2n
   let vdiff = v(outp) - v(outn)
   let integrator = v(xdut.ctrl) - v(vcm)
   let vocm = (v(outp) + v(outn))/2
   let vref = v(vcm)
-  meas tran early avg integrator from=2u to=2.977516u
-  meas tran late avg integrator from=3.022484u to=4u
+  meas tran early avg integrator from=1u to=1.977516u
+  meas tran late avg integrator from=2.022484u to=3u
   let slicep = v(dinp)
   let slicen = v(dinn)
   let logicp = v(demodp)
@@ -129,11 +129,11 @@ foreach pass 1 2 3
 end
 
 * SUPPLY POWER OVER THE WINDOW
-meas tran idd avg i(vdd) from=1u to=4u
-meas tran iload avg i(vload) from=1u to=4u
-meas tran ilogic avg i(vlogic) from=1u to=4u
-meas tran vsupply avg v(vdd) from=1u to=4u
-meas tran vlogicsupply avg v(vlogic) from=1u to=4u
+meas tran idd avg i(vdd) from=1u to=3u
+meas tran iload avg i(vload) from=1u to=3u
+meas tran ilogic avg i(vlogic) from=1u to=3u
+meas tran vsupply avg v(vdd) from=1u to=3u
+meas tran vlogicsupply avg v(vlogic) from=1u to=3u
 let power = -(idd*vsupply + ilogic*vlogicsupply)*1e6
 let logicpower = -ilogic*vlogicsupply*1e6
 let loadpower = -iload*vlogicsupply*1e6

@@ -23,9 +23,9 @@ xloadn dinn 0 0 vload vload demodn sky130_fd_sc_hd__inv_1
 set num_threads=1
 save v(outp) v(outn)
 op
-tran 10n 2u
+tran 10n 1u
 let vdiff = v(outp) - v(outn)
-meas tran vout avg vdiff from=1.5u to=2u
+meas tran vout avg vdiff from=0.5u to=1u
 let vout_mv = vout*1e3
 echo "vout_mv = $&vout_mv"
 .endc

@@ -36,7 +36,7 @@ foreach half 0.158m 0.5m 1.58m 5m 15.8m 50m 158m
   set step = $&level
   alter @vsp[sin] = [ 0 $half 4.092e6 0 0 0 ]
   alter @vsn[sin] = [ 0 $half 4.092e6 0 0 180 ]
-  tran 1n 6u 0 2n
+  tran 1n 5u 0 2n
   let rssi = v(rssi)
   wrdata rssi_$step$dat rssi
   setplot const

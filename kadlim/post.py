@@ -200,8 +200,8 @@ def parser():
     command = commands.add_parser("limit", help="swing and duty cycle of the last stage",
                                   parents=[checked])
     command.add_argument("--start", type=float, default=1e-6, help="window start, s")
-    command.add_argument("--stop", type=float, default=4e-6, help="window stop, s")
-    command.add_argument("--drift-start", type=float, default=2e-6,
+    command.add_argument("--stop", type=float, default=3e-6, help="window stop, s")
+    command.add_argument("--drift-start", type=float, default=1e-6,
                          help="start of the integrator drift, s")
     command.add_argument("--drift-periods", type=int, default=4,
                          help="IF periods averaged at each end of the drift")

@@ -152,7 +152,7 @@ def test_limit_logic_truncated(tmp_path):
     preset_runs(tmp_path, [(0.55, 0.0), (0.45, -2.0), (0.55, 0.5)])
     path = tmp_path / "limit_3.dat"
     table = read_table(path)
-    keep = table["time"] <= 3e-6
+    keep = table["time"] <= 2.5e-6
     write_table(path, **{name: values[keep] for name, values in table.items()})
     result, figures = post(tmp_path, "limit", "--passes", "3")
     assert failed(result, figures)

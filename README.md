@@ -91,15 +91,15 @@ iref is 2 uA at 27 C and proportional to absolute temperature. The testbenches s
 
 | Testbench | What it runs | Figures |
 |---|---|---|
-| `benches/limit.sp` | 1 mV peak at 4.092 MHz, three 4 us runs with the integrator preset to the tone-on balance, the last 3 us of the third measured | vpp_mv, duty_pct, power_uw, duty_residual_pct, cm_shift_mv, and the inverter outputs' logic_rail_pct, logic_duty_pct and logic_skew_ns |
+| `benches/limit.sp` | 1 mV peak at 4.092 MHz, three 3 us runs with the integrator preset to the tone-on balance, the last 2 us of the third measured | vpp_mv, duty_pct, power_uw, duty_residual_pct, cm_shift_mv, and the inverter outputs' logic_rail_pct, logic_duty_pct and logic_skew_ns |
 | `benches/ac.sp` | .ac of the whole chain, offset loop closed | gain_db, f_low_khz, f_high_mhz |
-| `benches/rssi.sp` | seven levels from 0.316 mV to 316 mV, averaged over whole cycles after 3 us | conformity_db, conformity_ext_db, slope_mv_per_db, intercept_dbv |
-| `benches/offset.sp` | zero input, operating point, 2 us of transient; fails on a transient operating point | vout_mv |
+| `benches/rssi.sp` | seven levels from 0.316 mV to 316 mV, 5 us each at a step of at most 2 ns, averaged over whole cycles from 3 us | conformity_db, conformity_ext_db, slope_mv_per_db, intercept_dbv |
+| `benches/offset.sp` | zero input, operating point, 1 us of transient, averaged over its second half; fails on a transient operating point | vout_mv |
 | `benches/noise.sp` | .noise at 4.092 MHz, input-referred | vn_nv |
 | `benches/cmfb.sp` | loop gain of stage 4's CMFB (Blackman impedance method at the folding-source gates) | pm_deg |
 | `benches/ocl.sp` | loop gain of the offset loop (Blackman impedance method at the integrator) | pm_deg |
-| `benches/startup.sp` | 10 us supply ramp, 2 mV DC at the input, 400 us at a step of at most 50 ns, Gear integration | settle_us |
-| `benches/slice.sp` | kadlim_slice alone with its bias, DC sweep of the differential input, two inverters on its outputs; fails on a transient operating point | trip_mv, swing_pct |
+| `benches/startup.sp` | 10 us supply ramp, 2 mV DC at the input, 300 us at a step of at most 50 ns, Gear integration | settle_us |
+| `benches/slice.sp` | kadlim_slice alone with its bias, DC sweep of the differential input in 0.2 mV steps, two inverters on its outputs; fails on a transient operating point | trip_mv, swing_pct |
 | `model` (command) | `python3 -m kadlim.model bench`: block runs in `model/decks/`, model parameters, then the model and the transistor chain (`model/decks/chain_rssi.sp`, one run a level) at the RSSI bench's six levels, at tt | rssi_err_db, rect_law_error_na |
 
 The faults that signoff plants are listed as `[[fault]]` entries in `signoff/kadlim.toml` and `signoff/kadlim_stage.toml`, with their patches in `tests/cases/faults/`.
