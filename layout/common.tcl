@@ -37,25 +37,24 @@ proc via3 {x y} {
     square via3 $x $y 0.16
 }
 
-proc m2h {y x1 x2} {
-    paint_box metal2 [expr {min($x1,$x2)-0.16}] [expr {$y-0.16}] [expr {max($x1,$x2)+0.16}] [expr {$y+0.16}]
+# Straight wires of a layer, half a width either side of their centre line
+proc hwire {layer half y x1 x2} {
+    paint_box $layer [expr {min($x1,$x2)-$half}] [expr {$y-$half}] [expr {max($x1,$x2)+$half}] [expr {$y+$half}]
 }
 
-proc m2v {x y1 y2} {
-    paint_box metal2 [expr {$x-0.16}] [expr {min($y1,$y2)-0.16}] [expr {$x+0.16}] [expr {max($y1,$y2)+0.16}]
+proc vwire {layer half x y1 y2} {
+    paint_box $layer [expr {$x-$half}] [expr {min($y1,$y2)-$half}] [expr {$x+$half}] [expr {max($y1,$y2)+$half}]
 }
 
-proc m3v {x y1 y2} {
-    paint_box metal3 [expr {$x-0.17}] [expr {min($y1,$y2)-0.17}] [expr {$x+0.17}] [expr {max($y1,$y2)+0.17}]
-}
+proc m2h {y x1 x2} { hwire metal2 0.16 $y $x1 $x2 }
 
-proc m4h {y x1 x2} {
-    paint_box metal4 [expr {min($x1,$x2)-0.19}] [expr {$y-0.19}] [expr {max($x1,$x2)+0.19}] [expr {$y+0.19}]
-}
+proc m2v {x y1 y2} { vwire metal2 0.16 $x $y1 $y2 }
 
-proc m4v {x y1 y2} {
-    paint_box metal4 [expr {$x-0.19}] [expr {min($y1,$y2)-0.19}] [expr {$x+0.19}] [expr {max($y1,$y2)+0.19}]
-}
+proc m3v {x y1 y2} { vwire metal3 0.17 $x $y1 $y2 }
+
+proc m4h {y x1 x2} { hwire metal4 0.19 $y $x1 $x2 }
+
+proc m4v {x y1 y2} { vwire metal4 0.19 $x $y1 $y2 }
 
 # m3 spine through a list of m2 points on one net, with a via2 at each
 proc spine {x ys} {
@@ -529,17 +528,11 @@ proc via4 {x y} {
     square via4 $x $y 0.59
 }
 
-proc m3h {y x1 x2} {
-    paint_box metal3 [expr {min($x1,$x2)-0.17}] [expr {$y-0.17}] [expr {max($x1,$x2)+0.17}] [expr {$y+0.17}]
-}
+proc m3h {y x1 x2} { hwire metal3 0.17 $y $x1 $x2 }
 
-proc m5h {y x1 x2} {
-    paint_box metal5 [expr {min($x1,$x2)-0.8}] [expr {$y-0.8}] [expr {max($x1,$x2)+0.8}] [expr {$y+0.8}]
-}
+proc m5h {y x1 x2} { hwire metal5 0.8 $y $x1 $x2 }
 
-proc m5v {x y1 y2} {
-    paint_box metal5 [expr {$x-0.8}] [expr {min($y1,$y2)-0.8}] [expr {$x+0.8}] [expr {max($y1,$y2)+0.8}]
-}
+proc m5v {x y1 y2} { vwire metal5 0.8 $x $y1 $y2 }
 
 # via2 and via3 stacked on one m2 point, so an m4 route lands on a cell's pin
 proc stack {x y} {

@@ -134,21 +134,16 @@ foreach x $strips {
 # FEEDBACK PAIR
 # Drains rise to the folding node tracks and sources drop to their own. A gates (ctrl) join
 # over the top contacts and B gates (vcm) under the bottom ones, each carried out beside the pair.
-foreach device {ocl_pair_a1 ocl_pair_a2} drain {0 1} {
-    set x [stripe_x $device $drain]
-    stack3 $x [track_y $device 0]
-    m3v $x [track_y $device 0] $foldp_track
-    via2 $x $foldp_track
-    lappend foldp_x $x
-    lappend sourcep_x [stripe_drop $device [expr {1 - $drain}] $track(sourcep)]
-}
-foreach device {ocl_pair_b1 ocl_pair_b2} drain {1 0} {
-    set x [stripe_x $device $drain]
-    stack3 $x [track_y $device 0]
-    m3v $x [track_y $device 0] $foldn_track
-    via2 $x $foldn_track
-    lappend foldn_x $x
-    lappend sourcen_x [stripe_drop $device [expr {1 - $drain}] $track(sourcen)]
+foreach {side fold drains} {a p {0 1} b n {1 0}} {
+    foreach device [list ocl_pair_${side}1 ocl_pair_${side}2] drain $drains {
+        set x [stripe_x $device $drain]
+        set fold_track [set fold${fold}_track]
+        stack3 $x [track_y $device 0]
+        m3v $x [track_y $device 0] $fold_track
+        via2 $x $fold_track
+        lappend fold${fold}_x $x
+        lappend source${fold}_x [stripe_drop $device [expr {1 - $drain}] $track(source$fold)]
+    }
 }
 
 set x_ctrl [expr {[ring_edge ocl_pair_a1 left] - $well_gap/2.0}]
