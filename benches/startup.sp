@@ -34,7 +34,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 save v(outp) v(outn) v(vcm) i(vdd)
-tran 50n 300u 0 50n
+tran 50n 250u 0 50n
 let vdiff = v(outp) - v(outn)
 let vocm = (v(outp) + v(outn))/2
 let vcm = v(vcm)

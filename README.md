@@ -114,7 +114,7 @@ iref is 2 uA at 27 C and proportional to absolute temperature. The testbenches s
 | `benches/noise.sp` | .noise at 4.092 MHz, input-referred | vn_nv |
 | `benches/cmfb.sp` | loop gain of stage 4's CMFB (Blackman impedance method at the folding-source gates) | pm_deg |
 | `benches/ocl.sp` | loop gain of the offset loop (Blackman impedance method at the integrator) | pm_deg |
-| `benches/startup.sp` | 10 us supply ramp, 2 mV DC at the input, 300 us at a step of at most 50 ns, Gear integration | settle_us |
+| `benches/startup.sp` | 10 us supply ramp, 2 mV DC at the input, 250 us at a step of at most 50 ns, Gear integration | settle_us |
 | `benches/slice.sp` | kadlim_slice alone with its bias, DC sweep of the differential input in 0.2 mV steps, two inverters on its outputs; fails on a transient operating point | trip_mv, swing_pct |
 | `model` (command) | `python3 -m kadlim.model bench`: block runs in `model/decks/`, model parameters, then the model and the transistor chain (`model/decks/chain_rssi.sp`, one run a level) at the RSSI bench's six levels, at tt | rssi_err_db, rect_law_error_na |
 
