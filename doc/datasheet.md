@@ -46,7 +46,7 @@ Every block is drawn in Magic from the kit's device generators, and the whole IP
 
 ## Electrical characteristics
 
-Unless noted, each figure comes from the whole `signoff run signoff/kadlim.toml` of the last CI run recorded in doc/notes/ci-time.md (commit 28b0e0b) at the five corners tt (1.8 V, 27 C), ss_cold and ss_hot (1.6 V, -40 and 85 C, resistors and capacitors high) and ff_cold and ff_hot (1.98 V, -40 and 85 C, resistors and capacitors low). In that run every leaf is simulated from its extracted layout (capacitance only), and the routes between cells are the estimates of spice/kadlim_top.spice, which cover the macro's extraction (see Layout). Min and max are over the corners, and typ is tt.
+Unless noted, each figure comes from the whole `signoff run signoff/kadlim.toml` of the last CI run recorded in doc/notes/ci-time.md (commit 267d811; the third and fifth runs gave the same figures) at the five corners tt (1.8 V, 27 C), ss_cold and ss_hot (1.6 V, -40 and 85 C, resistors and capacitors high) and ff_cold and ff_hot (1.98 V, -40 and 85 C, resistors and capacitors low). In that run every leaf is simulated from its extracted layout (capacitance only), and the routes between cells are the estimates of spice/kadlim_top.spice, which cover the macro's extraction (see Layout). Min and max are over the corners, and typ is tt.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -186,7 +186,7 @@ The Verilog-A model in `model/` is compiled by OpenVAF and loaded by ngspice. It
 | kadlim_ocl_va | integrator and tanh feedback pair, referred to stage 1's input | capacitance, feedback, feedback_range, referral |
 | kadlim_rssi_va | EKV summing diode, filtered current copy, quadratic load and follower | i_spec, vt0, slope, load_zero, r_trans, r_square, pole, shift, shift_slope, shift_curve |
 
-`model/kadlim_model.spice` wires them as kadlim_top is wired. The model bench (`python3 -m kadlim.model bench`, bench `model` of signoff/kadlim.toml) takes every parameter from block runs at the corner it runs at: a DC transfer of three stages in a row and an AC run of one loaded stage, DC sweeps of both rectifier cells, the RSSI block and the offset loop, and a .noise run of the chain. The OTA's share, mirror pole and input pole are fitted to the magnitude of its transconductance into a held integrator. The fit leaves out about 150 ns of the OTA's excess phase, so the model's passband near 250 kHz reads flatter than the transistors', and the model is not used for the loop's peaking. It then runs the model, and the transistor chain with the same source and load, at the six levels of the RSSI bench. The table gives the model bench's run at tt in the CI run of doc/notes/ci-time.md (commit 28b0e0b), with every leaf extracted in both the block runs and the chain. The largest difference is 0.34 dB, and the model's own conformity is 0.19 dB with a slope of 2.850 mV/dB, against 2.834 mV/dB on transistors. The rectifier law fits its DC sweeps within 7.6 nA of a 1.48 uA tail.
+`model/kadlim_model.spice` wires them as kadlim_top is wired. The model bench (`python3 -m kadlim.model bench`, bench `model` of signoff/kadlim.toml) takes every parameter from block runs at the corner it runs at: a DC transfer of three stages in a row and an AC run of one loaded stage, DC sweeps of both rectifier cells, the RSSI block and the offset loop, and a .noise run of the chain. The OTA's share, mirror pole and input pole are fitted to the magnitude of its transconductance into a held integrator. The fit leaves out about 150 ns of the OTA's excess phase, so the model's passband near 250 kHz reads flatter than the transistors', and the model is not used for the loop's peaking. It then runs the model, and the transistor chain with the same source and load, at the six levels of the RSSI bench. The table gives the model bench's run at tt in the last CI run of doc/notes/ci-time.md (commit 267d811), with every leaf extracted in both the block runs and the chain. The largest difference is 0.34 dB, and the model's own conformity is 0.19 dB with a slope of 2.850 mV/dB, against 2.834 mV/dB on transistors. The rectifier law fits its DC sweeps within 7.6 nA of a 1.48 uA tail.
 
 | Level (mV peak) | Transistors (mV) | Model (mV) | Difference (dB) |
 |---:|---:|---:|---:|

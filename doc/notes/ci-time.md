@@ -31,14 +31,15 @@ Drawing every leaf made each chain run slower, because the extracted netlists ca
 | first, every leaf drawn | c23cfce | 21 min 0 s | 153.2 min | 1048 s | 94 s | FAIL, limit_duty_mismatch and startup_mismatch |
 | second, 72 pF integrator | 8e2a737 | 22 min 46 s | 163.8 min | 1150 s | 88 s | OPEN, limit_duty_mismatch and slice_duty_mismatch pending; every other configuration PASS |
 | third, shorter chain runs | 28b0e0b | 18 min 52 s | 131.6 min | 901 s | 85 s | OPEN, limit_duty_mismatch and slice_duty_mismatch pending; every other configuration PASS |
+| fourth, shared wire helpers, same work | 84e5542 | 21 min 57 s | 154.4 min | 1076 s | 92 s | OPEN, the same two rows pending; every other configuration PASS |
+| fifth, start-up record of 250 us | 267d811 | 20 min 30 s | 144.4 min | 1001 s | 90 s | OPEN, the same two rows pending; every other configuration PASS; start-up figures unchanged (65.36 us, 181.76 us) |
 
-The second run took more CPU than the first with less work (its RSSI runs were already at a 2 ns step), so the same work moves by about 7% from run to run on this machine. The third run's changes kept every figure of the runs they shorten within the spread of a rerun (scratch runs at the five corners against the second CI run):
+The CPU time of the same work moves by up to 17% from run to run on this machine: the second run took more than the first with less work, and the fourth, which changed only layout helpers that draw the same geometry, took 154.4 CPU-minutes where the third took 131.6. The third run's changes kept every figure of the runs they shorten within the spread of a rerun (scratch runs at the five corners against the second CI run):
 
 - The limit bench makes three 3 us runs in place of 4 us, measuring the integrator drift from 1 us and the figures from 1 to 3 us. The duty moved by at most 0.04 point and the inverter duty by about 0.2 point, because 8 periods are averaged in place of 12. A 3 ns step limit was tried first and moved the inverter duty by 0.4 point at ff_cold, so the step stays at 2 ns.
-- The start-up record is 300 us in place of 400 us, which still leaves 100 us of hold after the 200 us limit; the settling times were unchanged to the last digit.
+- The start-up record is 300 us in place of 400 us (third run), then 250 us (fifth run), which still holds the slowest sample 68 us past its settling; the settling times were unchanged to the last digit.
 - The offset bench runs 1 us after its operating point and averages the second half; the first three samples at each temperature gave the same extremes to 0.01 mV.
 - The RSSI bench holds each level 5 us at a 2 ns step limit in place of 6 us at 1 ns, averaging from 3 us; conformity and slope moved by under 0.01 dB and 0.002 mV/dB.
 - The slice's DC sweep steps 0.2 mV in place of 0.05 mV.
 
-The third run, on the final code, took 131.6 CPU-minutes, under the 150-minute budget. On 2 cores the same work would take about 66 minutes plus the serial steps (the layout build of the eight cells, about 30 s, pytest and the leaves' own sign-off runs, about 2 minutes together), inside the 120-minute limit.
-
+The fifth run, on the final code, took 144.4 CPU-minutes, under the 150-minute budget but within the run-to-run spread of it, so the budget has no margin to spare. The limit bench's 37 runs take about 40% of it, start-up and RSSI about 20% each and offset 15%. On 2 cores the same work would take about 72 minutes plus the serial steps (the layout build of the eight cells, about 30 s, pytest and the leaves' own sign-off runs, about 2 minutes together), inside the 120-minute limit.
