@@ -8,6 +8,4 @@ A row is judged on extracted netlists only. A cell of the configuration without 
 
 ## Fix
 
-The block benches of kadlim_rect_input and kadlim_ota build the bias lines they need (vbn, vbnc, vcm and vbo) from a copy of the kadlim_bias branches, device for device, in the deck itself. The figures are the same as with the bias schematic (148.02, 143.19 and 147.27 nA at tt, ss_hot and ff_cold for the input rectifier). The copy must follow spice/kadlim_bias.spice when that file changes.
-
-Figures come from `signoff sim signoff/kadlim_rect_input.toml rect --schematic` at the three corners, with each bias source.
+Once kadlim_bias was drawn, each block's configuration lists it with its layout key, and each block bench instances kadlim_bias itself, extracted, driven by the same PTAT reference as the chain benches. The benches first built their bias lines from copies of the bias branches in the deck. Those copies went stale as soon as the bias schematic was rewritten finger by finger, so they were removed.
