@@ -17,7 +17,7 @@ Kadlim is a limiting amplifier with a received-signal-strength indicator (RSSI) 
 
 The datasheet, with the pin table, operating conditions, the layout and its views, curves, the behavioural model and every change from the 0.18 um design, is [doc/datasheet.md](doc/datasheet.md).
 
-Every block is drawn in Magic and signed off on its own (DRC in KLayout's deck and Magic's full rules, LVS, extraction and one row of its own), and the whole IP is one drawn macro, kadlim_top, 505.1 x 265.5 um, with its LEF. The extracted columns come from `signoff run signoff/kadlim.toml` in the last CI run of doc/notes/ci-time.md (commit 267d811; the third and fifth runs gave the same figures), at the five locked corners, with every leaf extracted (capacitance only) and the routes between cells as the estimates of spice/kadlim_top.spice, which cover the macro's own extraction net by net (doc/routes.md). The worst corner is the one nearest its limit. The model column comes from the Verilog-A model at tt, built by the model bench from block runs at that corner (`signoff sim signoff/kadlim.toml model --corner tt`, and `make rssi-sweep` for the noise floor).
+Every block is drawn in Magic and signed off on its own (DRC in KLayout's deck and Magic's full rules, LVS, extraction and one row of its own), and the whole IP is one drawn macro, kadlim_top, 505.1 x 265.5 um, with its LEF. The extracted columns come from `signoff run signoff/kadlim.toml` in the last CI run of doc/notes/ci-time.md (commit c878e10; the third, fifth and sixth runs gave the same chain figures), at the five locked corners, with every leaf extracted (capacitance only) and the routes between cells as the estimates of spice/kadlim_top.spice, which cover the macro's own extraction net by net (doc/routes.md). The worst corner is the one nearest its limit. The model column comes from the Verilog-A model at tt, built by the model bench from block runs at that corner (`signoff sim signoff/kadlim.toml model --corner tt`, and `make rssi-sweep` for the noise floor).
 
 | Figure | Limit | Extracted, tt | Extracted, worst corner | Model, tt | State |
 |---|---|---|---|---|---|
@@ -52,12 +52,12 @@ The leaves' own rows and the macro's row on its flat extraction, from the same C
 | Cell | Size (um) | Row | Limit | tt, ss_hot and ff_cold, extracted | State |
 |---|---|---|---|---|---|
 | kadlim_stage | 44.6 x 41.5 | stage pole, loaded by the next stage | at least 30 MHz | 34.1 MHz worst (ss_hot) | met |
-| kadlim_rect_input | 7.6 x 12.1 | isum rise at 100 mV DC | 125 to 170 nA | 143.2 to 148.0 nA | met |
-| kadlim_ota | 93.8 x 65.3 | transconductance near balance | 0.3 to 0.6 uS | 0.354 to 0.503 uS | met |
-| kadlim_ocl | 226.2 x 199.2 | feedback-pair transconductance | 5.5 to 9 uS | 6.26 to 7.65 uS | met |
+| kadlim_rect_input | 7.6 x 12.1 | isum rise at 100 mV DC | 125 to 170 nA | 144.5 to 148.0 nA | met |
+| kadlim_ota | 93.8 x 65.3 | transconductance near balance | 0.3 to 0.6 uS | 0.361 to 0.488 uS | met |
+| kadlim_ocl | 226.2 x 199.2 | feedback-pair transconductance | 5.5 to 9 uS | 6.28 to 7.62 uS | met |
 | kadlim_bias | 89.6 x 74.0 | tail-sink copy against iref/2 | within 10% | -6.74 to -2.70% | met |
 | kadlim_rssi | 55.5 x 38.0 | RSSI rise from 6 to 12 uA of isum | 270 to 420 mV | 300.6 to 385.4 mV | met |
-| kadlim_slice | 26.2 x 9.2 | rising less falling edge delay | within 2.5 ns | 0.99 to 2.18 ns | met |
+| kadlim_slice | 26.2 x 9.2 | rising less falling edge delay | within 2.5 ns | 0.89 to 2.09 ns | met |
 | kadlim_top | 505.1 x 265.5 | upper -3 dB edge on the flat extraction | at least 8 MHz | 8.20 MHz worst (ss_hot) | met |
 
 On the macro's flat extraction the gain reads 60.6 to 70.1 dB and the zero-input output offset -0.78 to +0.19 mV on nominal devices. The extraction holds no capacitor from a stage-6 or stage-7 net onto stage 1's inputs or folding nodes (`make routes`, doc/routes.md). The crossings of the ranges are in `doc/crossings.md` (`make crossings`), the runs with 15 mV at the input in `doc/recorded-runs.md` (`make recorded`) and the model's sweep to the noise floor in `doc/rssi-sweep.md` (`make rssi-sweep`). The datasheet's curves (`doc/gain.png`, `doc/rssi.png`, `doc/limited.png`, `doc/startup.png`) are drawn outside CI by `make plots` (`doc/plots.py`). These three records and the curves were made on the circuits before the split offset loop, the shared common-mode line, kadlim_slice and the drawn leaves, and have not been rerun. Open items, with their reasons, are listed in `signoff/pending`. The design notes in `doc/notes/` record each design failure met so far, and `doc/design_review.rst` keeps the reviews' findings with their state.

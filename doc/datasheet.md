@@ -46,7 +46,7 @@ Every block is drawn in Magic from the kit's device generators, and the whole IP
 
 ## Electrical characteristics
 
-Unless noted, each figure comes from the whole `signoff run signoff/kadlim.toml` of the last CI run recorded in doc/notes/ci-time.md (commit 267d811; the third and fifth runs gave the same figures) at the five corners tt (1.8 V, 27 C), ss_cold and ss_hot (1.6 V, -40 and 85 C, resistors and capacitors high) and ff_cold and ff_hot (1.98 V, -40 and 85 C, resistors and capacitors low). In that run every leaf is simulated from its extracted layout (capacitance only), and the routes between cells are the estimates of spice/kadlim_top.spice, which cover the macro's extraction (see Layout). Min and max are over the corners, and typ is tt.
+Unless noted, each figure comes from the whole `signoff run signoff/kadlim.toml` of the last CI run recorded in doc/notes/ci-time.md (commit c878e10; the third, fifth and sixth runs gave the same chain figures) at the five corners tt (1.8 V, 27 C), ss_cold and ss_hot (1.6 V, -40 and 85 C, resistors and capacitors high) and ff_cold and ff_hot (1.98 V, -40 and 85 C, resistors and capacitors low). In that run every leaf is simulated from its extracted layout (capacitance only), and the routes between cells are the estimates of spice/kadlim_top.spice, which cover the macro's extraction (see Layout). Min and max are over the corners, and typ is tt.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -115,12 +115,12 @@ Kadlim is delivered as one drawn macro, kadlim_top, 505.1 x 265.5 um. It is asse
 | Cell | Size (um) | Own row, at tt, ss_hot and ff_cold | Worst, extracted |
 |---|---|---|---|
 | kadlim_stage | 44.6 x 41.5 | stage pole loaded by the next stage, at least 30 MHz | 34.1 MHz (ss_hot) |
-| kadlim_rect_input | 7.6 x 12.1 | isum rise at 100 mV DC, 125 to 170 nA | 143.2 nA (ss_hot) |
-| kadlim_ota | 93.8 x 65.3 | transconductance near balance, 0.3 to 0.6 uS | 0.354 uS (ss_hot) |
-| kadlim_ocl | 226.2 x 199.2 | feedback-pair transconductance, 5.5 to 9 uS | 6.26 uS (ss_hot) |
+| kadlim_rect_input | 7.6 x 12.1 | isum rise at 100 mV DC, 125 to 170 nA | 144.5 nA (ff_cold) |
+| kadlim_ota | 93.8 x 65.3 | transconductance near balance, 0.3 to 0.6 uS | 0.361 uS (ss_hot) |
+| kadlim_ocl | 226.2 x 199.2 | feedback-pair transconductance, 5.5 to 9 uS | 6.28 uS (ss_hot) |
 | kadlim_bias | 89.6 x 74.0 | tail-sink copy against iref/2, within 10% | -6.74% (ff_cold) |
 | kadlim_rssi | 55.5 x 38.0 | RSSI rise from 6 to 12 uA of isum, 270 to 420 mV | 300.6 mV (ff_cold) |
-| kadlim_slice | 26.2 x 9.2 | rising less falling edge delay, within 2.5 ns | 2.18 ns (ff_cold) |
+| kadlim_slice | 26.2 x 9.2 | rising less falling edge delay, within 2.5 ns | 2.09 ns (ff_cold) |
 
 Each leaf is DRC clean in KLayout's deck and in Magic's full rules and matches its schematic in LVS, in its own configuration (signoff/CELL.toml); the figures come from the CI run of doc/notes/ci-time.md. The macro itself is DRC and LVS clean on its flat layout in signoff/kadlim_top.toml, and its LEF passes signoff's checks there.
 
@@ -186,7 +186,7 @@ The Verilog-A model in `model/` is compiled by OpenVAF and loaded by ngspice. It
 | kadlim_ocl_va | integrator and tanh feedback pair, referred to stage 1's input | capacitance, feedback, feedback_range, referral |
 | kadlim_rssi_va | EKV summing diode, filtered current copy, quadratic load and follower | i_spec, vt0, slope, load_zero, r_trans, r_square, pole, shift, shift_slope, shift_curve |
 
-`model/kadlim_model.spice` wires them as kadlim_top is wired. The model bench (`python3 -m kadlim.model bench`, bench `model` of signoff/kadlim.toml) takes every parameter from block runs at the corner it runs at: a DC transfer of three stages in a row and an AC run of one loaded stage, DC sweeps of both rectifier cells, the RSSI block and the offset loop, and a .noise run of the chain. The OTA's share, mirror pole and input pole are fitted to the magnitude of its transconductance into a held integrator. The fit leaves out about 150 ns of the OTA's excess phase, so the model's passband near 250 kHz reads flatter than the transistors', and the model is not used for the loop's peaking. It then runs the model, and the transistor chain with the same source and load, at the six levels of the RSSI bench. The table gives the model bench's run at tt in the last CI run of doc/notes/ci-time.md (commit 267d811), with every leaf extracted in both the block runs and the chain. The largest difference is 0.34 dB, and the model's own conformity is 0.19 dB with a slope of 2.850 mV/dB, against 2.834 mV/dB on transistors. The rectifier law fits its DC sweeps within 7.6 nA of a 1.48 uA tail.
+`model/kadlim_model.spice` wires them as kadlim_top is wired. The model bench (`python3 -m kadlim.model bench`, bench `model` of signoff/kadlim.toml) takes every parameter from block runs at the corner it runs at: a DC transfer of three stages in a row and an AC run of one loaded stage, DC sweeps of both rectifier cells, the RSSI block and the offset loop, and a .noise run of the chain. The OTA's share, mirror pole and input pole are fitted to the magnitude of its transconductance into a held integrator. The fit leaves out about 150 ns of the OTA's excess phase, so the model's passband near 250 kHz reads flatter than the transistors', and the model is not used for the loop's peaking. It then runs the model, and the transistor chain with the same source and load, at the six levels of the RSSI bench. The table gives the model bench's run at tt in the last CI run of doc/notes/ci-time.md (commit c878e10), with every leaf extracted in both the block runs and the chain. The largest difference is 0.34 dB, and the model's own conformity is 0.19 dB with a slope of 2.850 mV/dB, against 2.834 mV/dB on transistors. The rectifier law fits its DC sweeps within 7.6 nA of a 1.48 uA tail.
 
 | Level (mV peak) | Transistors (mV) | Model (mV) | Difference (dB) |
 |---:|---:|---:|---:|
