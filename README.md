@@ -24,6 +24,7 @@ Every block is drawn in Magic and signed off on its own (DRC in KLayout's deck a
 | Gain, input to last stage | at least 56 dB | 66.4 dB | 60.5 dB (ff_cold) | | met |
 | Lower -3 dB edge | at most 200 kHz | 45.8 kHz | 53.1 kHz (ss_hot) | | met |
 | Upper -3 dB edge | at least 8 MHz | 9.53 MHz | 8.25 MHz (ss_hot) | | met |
+| Upper -3 dB edge at ss_hot with vlogic also at 1.6 V (project row) | at least 8 MHz | | 7.99 MHz | | open |
 | Limited swing, 1 mV peak in | at least 300 mV pp | 509 mV | 388 mV (ff_cold) | | met |
 | Duty cycle, at the offset loop's tone-on balance | 47 to 53% | 49.66% | 49.54 to 49.80% | | met |
 | Duty cycle, 16 mismatch samples at tt and ss_cold | 47 to 53% | | 46.56 to 51.28% | | open, 1 of 32 outside |

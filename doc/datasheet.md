@@ -53,6 +53,7 @@ Unless noted, each figure comes from the whole `signoff run signoff/kadlim.toml`
 | Small-signal gain | input to last stage | 60.5 | 66.4 | 70.1 | dB | extracted leaves |
 | Lower -3 dB edge | offset loop closed | 34.2 | 45.8 | 53.1 | kHz | extracted leaves |
 | Upper -3 dB edge | with the slice's load | 8.25 | 9.53 | 10.68 | MHz | extracted leaves |
+| Upper -3 dB edge, logic supply low | ss_hot devices, vdd and vlogic both 1.6 V | 7.99 | | | MHz | extracted leaves |
 | Upper -3 dB edge, whole macro | flat extraction, tt, ss_hot and ff_cold | 8.20 | 9.53 | 10.41 | MHz | extracted macro, signoff/kadlim_top.toml |
 | Limited swing | 1 mV peak at 4.092 MHz, peak to peak differential | 388 | 509 | 622 | mV | extracted leaves |
 | Duty cycle | 1 mV peak, offset loop at its tone-on balance | 49.54 | 49.66 | 49.80 | % | extracted leaves |
@@ -239,6 +240,7 @@ These items are not met. Each stays in `signoff/pending` with its best figure. T
 | Input noise budget of the plan, 36 nV/rtHz at ss_hot | 38.92 nV/rtHz at ss_hot, 34.14 at tt (the row's 40 is met) | a first stage of its own with a wider pair reached 35.97 on the schematic and needs a second drawn cell (doc/notes/first-stage-cell.md) |
 | Offset-loop range, 15 mV at the input | holds 15 mV at ss_cold and ss_hot on nominal devices with no margin, ctrl at -0.33 V against the plan's 0.25 V | DC sweeps in 5 mV steps on the schematic loop, no mismatch sample (doc/notes/offset-ota-budget.md) |
 | Stage output common mode over mismatch, plan 10 mV | -30.0 to +45.1 mV over 20 samples at each slow corner, +12.0 to +23.9 mV nominal | doc/notes/shared-common-mode-reference.md |
+| Upper -3 dB edge with vdd and vlogic both at 1.6 V, slow devices, 85 C (project row), 8 MHz | 7.99 MHz | the slice's comparators rest with their input pairs at the edge of triode, and their Miller load on stage 7 follows that rest state; three sizings were tried and left out (doc/notes/slice-low-logic-supply.md) |
 | Slice delay, plan 2.4 ns | 7.7 to 13.6 ns after the differential zero crossing, common to both edges | the edge-delay difference is what moves the duty (doc/notes/slice-comparator.md) |
 
-The upper -3 dB edge is met with a thin margin: 8.25 MHz at ss_hot in CI and 8.20 MHz on the macro's flat extraction, against 8 MHz (doc/notes/macro-upper-edge-routes.md). The slice draws 9.3 uA at a noiseless balance (see the current table), which no row judges. The matched quadrature channel and the digitized RSSI of the specification are not built yet.
+At the locked corners the upper -3 dB edge is met with a thin margin: 8.25 MHz at ss_hot in CI and 8.20 MHz on the macro's flat extraction, against 8 MHz (doc/notes/macro-upper-edge-routes.md). The slice draws 9.3 uA at a noiseless balance (see the current table), which no row judges. The matched quadrature channel and the digitized RSSI of the specification are not built yet.
