@@ -28,7 +28,7 @@ Every block is drawn in Magic from the kit's device generators, and the whole IP
 | vlogic | supply | logic supply of kadlim_slice, the rail of the demodulator's inverters; its current counts in Kadlim's power |
 | dinp | output | rail to rail on vlogic, high when outp is above outn; drives one sky130_fd_sc_hd__inv_1 |
 | dinn | output | rail to rail on vlogic, high when outn is above outp; drives the other inverter |
-| rssi | output | RSSI voltage from the source-follower buffer, rising with input level |
+| rssi | output | RSSI voltage from the source-follower buffer, rising with input level. It drives a capacitive load, such as a converter's sampling capacitor. It sources at most its follower's 1 uA bias, so it takes no resistive load. |
 | vcm | output | common-mode reference, about 0.97 V at tt, to which the IF source returns |
 | iref | input | reference current sunk by Kadlim, 2 uA at 27 C, proportional to absolute temperature |
 
@@ -42,11 +42,12 @@ Every block is drawn in Magic from the kit's device generators, and the whole IP
 | Source resistance, each side | | 10 | | kOhm |
 | IF | | 4.092 | | MHz |
 | Load on dinp and dinn | | one sky130_fd_sc_hd__inv_1 each, on vlogic | | |
+| Load on rssi | | drives a capacitive load, such as a converter's sampling capacitor. It sources at most its follower's 1 uA bias, so it takes no resistive load. | | |
 | Logic supply vlogic, set apart from vdd by each corner (1.6 V at ss_cold and ff_hot, 1.98 V at ss_hot and ff_cold) | 1.6 | 1.8 | 1.98 | V |
 
 ## Electrical characteristics
 
-Unless noted, each figure comes from the whole `signoff run signoff/kadlim.toml` of the last CI run recorded in doc/notes/ci-time.md (commit c878e10; the third, fifth and sixth runs gave the same chain figures) at the five corners tt (1.8 V, 27 C), ss_cold and ss_hot (1.6 V, -40 and 85 C, resistors and capacitors high) and ff_cold and ff_hot (1.98 V, -40 and 85 C, resistors and capacitors low). In that run every leaf is simulated from its extracted layout (capacitance only), and the routes between cells are the estimates of spice/kadlim_top.spice, which cover the macro's extraction (see Layout). Min and max are over the corners, and typ is tt.
+Unless noted, each figure comes from the whole `signoff run signoff/kadlim.toml` of the last CI run recorded in doc/notes/ci-time.md (commit c878e10; the third, fifth and sixth runs gave the same chain figures) at the five corners tt (1.8 V, 27 C), ss_cold and ss_hot (1.6 V, -40 and 85 C, resistors and capacitors high) and ff_cold and ff_hot (1.98 V, -40 and 85 C, resistors and capacitors low). In that run every leaf is simulated from its extracted layout (capacitance only), and the routes between cells are the estimates of spice/kadlim_top.spice, which cover each route's capacitance in the macro's extraction, lumped to ground, but not the coupling between dinp and dinn (see Layout). Min and max are over the corners, and typ is tt.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -63,7 +64,7 @@ Unless noted, each figure comes from the whole `signoff run signoff/kadlim.toml`
 | Inverter output duty over mismatch | 16 samples at tt and at ss_cold | 48.41 | | 53.51 | % | extracted leaves |
 | Inverter output distance from its rails | | | 0.0 | 0.0 | % of vlogic | extracted leaves |
 | Slice delay | differential zero crossing to the inverter input at half of vlogic, worst edge | 7.71 | 9.67 | 13.60 | ns | extracted leaves |
-| Slice edge-delay difference | rising against falling | 0.96 | 1.51 | 1.96 | ns | extracted leaves |
+| Slice edge-delay difference | rising against falling, extracted leaves with route estimates to ground. On the drawn macro, dinp and dinn couple along their route, and the difference exceeds the maximum here at ss_cold | 0.96 | 1.51 | 1.96 | ns | extracted leaves |
 | Slice trip point | kadlim_slice alone, differential input | -1.31 | 2.03 | 4.26 | mV | extracted slice and bias |
 | RSSI slope | 0.316 to 100 mV peak | 1.70 | 2.83 | 4.21 | mV/dB | extracted leaves |
 | RSSI intercept | where the fitted line reaches 0 V | -458 | -332 | -269 | dBV | extracted leaves |
@@ -159,7 +160,7 @@ None of these files is committed.
 
 ### Routes
 
-The chain benches of signoff/kadlim.toml simulate every leaf extracted and carry the routes between cells as the stated estimates of spice/kadlim_top.spice. `make routes` compares those estimates with the macro's flat extraction net by net and writes [routes.md](routes.md): each estimate covers its route (the largest ratio of route to estimate is 0.98). Each inter-stage outp carries about 7.8 fF of route and each outn 6.3 fF, stage 7's outputs 14.0 and 15.0 fF with the sense lines to the OTA, and stage 1's folding nodes 13.4 and 15.3 fF with the run to the integrator. The extraction holds no capacitor from any stage-6 or stage-7 net onto stage 1's inputs or folding nodes, because the two ends of the row lie about 250 um apart.
+The chain benches of signoff/kadlim.toml simulate every leaf extracted and carry the routes between cells as the stated estimates of spice/kadlim_top.spice. `make routes` compares those estimates with the macro's flat extraction net by net and writes [routes.md](routes.md): each estimate covers its route's total capacitance (the largest ratio of route to estimate is 0.98). Each inter-stage outp carries about 7.8 fF of route and each outn 6.3 fF, stage 7's outputs 14.0 and 15.0 fF with the sense lines to the OTA, and stage 1's folding nodes 13.4 and 15.3 fF with the run to the integrator. The extraction holds no capacitor from any stage-6 or stage-7 net onto stage 1's inputs or folding nodes, because the two ends of the row lie about 250 um apart.
 
 The upper edge at ss_hot is the figure the routes take most. It read 8.69 MHz with only the stage drawn, 8.74 MHz with every leaf drawn and the earlier 5 fF estimates, 8.25 MHz in CI with the estimates that cover the routes, and 8.20 MHz on the macro's flat extraction (macro_f_high). On the same flat extraction the gain reads 60.6 to 70.1 dB and the zero-input output offset -0.78 to +0.19 mV on nominal devices, so coupling along the row shows no effect there.
 
