@@ -17,7 +17,7 @@ Kadlim is a limiting amplifier with a received-signal-strength indicator (RSSI) 
 
 The datasheet, with the pin table, operating conditions, the layout and its views, curves, the behavioural model and every change from the 0.18 um design, is [doc/datasheet.md](doc/datasheet.md).
 
-Every block is drawn in Magic and signed off on its own (DRC in KLayout's deck and Magic's full rules, LVS, extraction and one row of its own), and the whole IP is one drawn macro, kadlim_top, 505.1 x 265.5 um, with its LEF. The extracted columns come from `signoff run signoff/kadlim.toml` in the last CI run of doc/notes/ci-time.md (commit c878e10; the third, fifth and sixth runs gave the same chain figures), at the five locked corners, with every leaf extracted (capacitance only) and the routes between cells as the estimates of spice/kadlim_top.spice, which cover each route's capacitance in the macro's extraction, lumped to ground, but not the coupling between dinp and dinn (doc/routes.md). The worst corner is the one nearest its limit. The model column comes from the Verilog-A model at tt, built by the model bench from block runs at that corner (`signoff sim signoff/kadlim.toml model --corner tt`, and `make rssi-sweep` for the noise floor).
+Every block is drawn in Magic and signed off on its own (DRC in KLayout's deck and Magic's full rules, LVS, extraction and one row of its own), and the whole IP is one drawn macro, kadlim_top, 505.1 x 265.5 um, with its LEF. The extracted columns come from `signoff run signoff/kadlim.toml` in the last CI run of doc/notes/ci-time.md (commit c878e10; the third, fifth, sixth and seventh runs gave the same chain figures, and the seventh, on commit 5e041ab, adds the upper edge with vlogic at 1.6 V), at the five locked corners, with every leaf extracted (capacitance only) and the routes between cells as the estimates of spice/kadlim_top.spice, which cover each route's capacitance in the macro's extraction, lumped to ground, but not the coupling between dinp and dinn (doc/routes.md). The worst corner is the one nearest its limit. The model column comes from the Verilog-A model at tt, built by the model bench from block runs at that corner (`signoff sim signoff/kadlim.toml model --corner tt`, and `make rssi-sweep` for the noise floor).
 
 | Figure | Limit | Extracted, tt | Extracted, worst corner | Model, tt | State |
 |---|---|---|---|---|---|

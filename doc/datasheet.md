@@ -47,7 +47,7 @@ Every block is drawn in Magic from the kit's device generators, and the whole IP
 
 ## Electrical characteristics
 
-Unless noted, each figure comes from the whole `signoff run signoff/kadlim.toml` of the last CI run recorded in doc/notes/ci-time.md (commit c878e10; the third, fifth and sixth runs gave the same chain figures) at the five corners tt (1.8 V, 27 C), ss_cold and ss_hot (1.6 V, -40 and 85 C, resistors and capacitors high) and ff_cold and ff_hot (1.98 V, -40 and 85 C, resistors and capacitors low). In that run every leaf is simulated from its extracted layout (capacitance only), and the routes between cells are the estimates of spice/kadlim_top.spice, which cover each route's capacitance in the macro's extraction, lumped to ground, but not the coupling between dinp and dinn (see Layout). Min and max are over the corners, and typ is tt.
+Unless noted, each figure comes from the whole `signoff run signoff/kadlim.toml` of the last CI run recorded in doc/notes/ci-time.md (commit c878e10; the third, fifth, sixth and seventh runs gave the same chain figures, and the seventh, on commit 5e041ab, adds the upper edge with vlogic at 1.6 V) at the five corners tt (1.8 V, 27 C), ss_cold and ss_hot (1.6 V, -40 and 85 C, resistors and capacitors high) and ff_cold and ff_hot (1.98 V, -40 and 85 C, resistors and capacitors low). In that run every leaf is simulated from its extracted layout (capacitance only), and the routes between cells are the estimates of spice/kadlim_top.spice, which cover each route's capacitance in the macro's extraction, lumped to ground, but not the coupling between dinp and dinn (see Layout). Min and max are over the corners, and typ is tt.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|

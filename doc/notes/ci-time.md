@@ -34,6 +34,7 @@ Drawing every leaf made each chain run slower, because the extracted netlists ca
 | fourth, shared wire helpers, same work | 84e5542 | 21 min 57 s | 154.4 min | 1076 s | 92 s | OPEN, the same two rows pending; every other configuration PASS |
 | fifth, start-up record of 250 us | 267d811 | 20 min 30 s | 144.4 min | 1001 s | 90 s | OPEN, the same two rows pending; every other configuration PASS; start-up figures unchanged (65.36 us, 181.76 us) |
 | sixth, block benches on the drawn bias | c878e10 | 18 min 41 s | 130.1 min | 899 s | 81 s | OPEN, the same two rows pending; every other configuration PASS; chain figures unchanged |
+| seventh, the upper edge with vlogic at 1.6 V | 5e041ab | 20 min 21 s | 140.5 min | 980 s | 84 s | OPEN, f_high_low_logic pending beside the same two rows; every other configuration PASS; chain figures unchanged |
 
 The CPU time of the same work moves by up to 17% from run to run on this machine: the second run took more than the first with less work, and the fourth, which changed only layout helpers that draw the same geometry, took 154.4 CPU-minutes where the third took 131.6. The third run's changes kept every figure of the runs they shorten within the spread of a rerun (scratch runs at the five corners against the second CI run):
 
@@ -43,4 +44,4 @@ The CPU time of the same work moves by up to 17% from run to run on this machine
 - The RSSI bench holds each level 5 us at a 2 ns step limit in place of 6 us at 1 ns, averaging from 3 us; conformity and slope moved by under 0.01 dB and 0.002 mV/dB.
 - The slice's DC sweep steps 0.2 mV in place of 0.05 mV.
 
-The sixth run, on the final code, took 130.1 CPU-minutes and the fifth 144.4 on the same chain work, both under the 150-minute budget but with little margin given the run-to-run spread. The limit bench's 37 runs take about 40% of it, start-up and RSSI about 20% each and offset 15%. On 2 cores the same work would take about 72 minutes plus the serial steps (the layout build of the eight cells, about 30 s, pytest and the leaves' own sign-off runs, about 2 minutes together), inside the 120-minute limit.
+The seventh run, on the final code, took 140.5 CPU-minutes. It adds one ac run at ss_hot with vlogic at 1.6 V to the work of the sixth (130.1) and fifth (144.4) runs. All three are under the 150-minute budget but with little margin given the run-to-run spread. The limit bench's 37 runs take about 40% of it, start-up and RSSI about 20% each and offset 15%. On 2 cores the same work would take about 72 minutes plus the serial steps (the layout build of the eight cells, about 30 s, pytest and the leaves' own sign-off runs, about 2 minutes together), inside the 120-minute limit.
