@@ -9,6 +9,8 @@ The logic supply may sit anywhere from 1.6 to 1.98 V at any vdd, so slow devices
 | vlogic 1.6 V, slice schematic | 8.09 MHz |
 | vlogic 1.6 V, slice schematic with its inputs tied to vcm (no slice load) | 8.75 MHz |
 
+Each figure is from `signoff sim signoff/kadlim.toml ac --corner ss_hot --samples 0`, with `--at vlogic=1.6` where it applies. The two schematic rows were run in scratch copies with the slice's layout key removed.
+
 ## Cause
 
 The slice is the heaviest load on stage 7. It costs 0.5 MHz of the upper edge at vlogic 1.98 V and 0.76 MHz at 1.6 V. In the ac testbench both comparators rest at balance, so each input device on the decision side works as a Miller capacitance whose gain is the comparator's own.
@@ -26,7 +28,7 @@ Each attempt changed spice/kadlim_slice.spice and layout/kadlim_slice.tcl in a s
 | 2. As 1, driver pull-up W=3 | 8.06 MHz | not run | samples 11 and 8 at ss_cold read 54.20% and 46.17%, edge difference 2.19 ns at ff_cold | left out |
 | 3. Tail W=4, 2 uA at tt | 8.39 MHz | 8.03 MHz at ss_cold, 8.09 MHz at ss_hot with vlogic 1.98 V | inverter duty over mismatch 46.35% (1 of 32 outside), edge difference 0.31, 0.12 and 0.55 ns, worst edge 8.6 ns, power 339.73 uW | left out |
 
-- Attempt 1 restores the pair's headroom, as the decision nodes rest at 0.95 to 0.97 V. The low-threshold device's threshold mismatch is 10.9 mV um against 5.86 mV um for pfet_01v8, so the slice's offset grows, and the mirror releases its output more slowly, which lengthens the falling edge of the decision node.
+- Attempt 1 restores the pair's headroom, as the decision nodes rest at 0.95 to 0.97 V. The low-threshold device's threshold mismatch is 10.9 mV um against 5.86 mV um for pfet_01v8, so the slice's offset grows. The edge-delay difference also grows, which fits a slower release of the mirror on the decision node's falling edge, though no run isolates that.
 - Attempt 3 lowers the comparator's gain at balance to 6.8 by driving the pair deeper into triode, which cuts the Miller load at vlogic 1.6 V. It halves the slice's own spread of duty over mismatch (sigma of the added duty 0.33 against 0.63 points at ss_cold). But the upper edge now turns on the tail current. W=3 reads 7.97 MHz, and W=4 with the attempt-1 mirror reads 7.57 MHz, so the bias line's 10% spread could move it under the limit. The margin at ss_cold and at the locked ss_hot corner also falls to under 1.2%. Its one inverter duty outside the row, 46.35% at ss_cold sample 11, lies 0.65 point past the limit against 0.51 before. That is the die whose own duty misses at 46.57%.
 - A sweep of the pair and mirror sizes, with the tail unchanged and the slice on its schematic, showed the same exchange. Every size that lifted the edge by more than 0.1 MHz raised the larger side's trip sigma over 16 samples at ss_cold from 10 mV to between 12 and 21 mV (`slice --corner tt,ss_cold --samples 16`). A pair of W=0.84 read 8.18 MHz on the schematic but 7.94 MHz when drawn in 0.42 um fingers.
 
